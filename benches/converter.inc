@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* converter.inc  board parts and pin sources around ruby_burst
+* ----------------------------------------------------------------------------
+.include cells/ruby_burst.spice
+.include build/logic/ruby_ctrl.spice
+
+* battery and input capacitor
+VBAT  bat 0 {vdd}
+RBAT  bat vin_board 0.1
+CIN   vin_board cin_esr 10u
+RCIN  cin_esr 0 5m
+
+* pin ammeters
+VMVIN   vin_board vin  0
+VMPVIN  vin_board pvin 0
+VDD18S  vdd18_src 0 {vdd18}
+VMVDD18 vdd18_src vdd18 0
+
+* reference and bias current, with their source impedances
+VREFS vref_src 0 0.8
+RREF  vref_src vref_r 5k
+VMREF vref_r vref 0
+CREF  vref 0 10p
+IBS   0 ibias 1u
+RBS   ibias 0 20meg
+CBS   ibias 0 1p
+
+* inductor, output capacitor and catch diode
+L1    sw lx 4.7u
+RL    lx vout 0.15
+LESL  vout cout_a 0.5n
+RESR  cout_a cout_b 5m
+COUT  cout_b 0 22u
+D1    0 sw schottky
+* 1 A, 30 V class: about 0.3 V at 100 mA, 80 pF at zero bias
+.model schottky d(is=1.5u n=1.05 rs=0.1 cjo=80p m=0.5 vj=0.35 bv=30 ibv=1m eg=0.69 xti=2)
+
+XDUT vin pvin vdd18 0 0 sw vout vref ibias ce mode ruby_burst

@@ -1,0 +1,144 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings on the ruby-burst plan
+.. ---------------------------------------------------------------------------
+
+==========================
+ruby-burst design review
+==========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by working concrete cases through it
+by hand. The table below gives each finding, its severity, the fix and the
+test or run that covers it. Where the covering run belongs to a part that is
+not built yet, the row says so and signoff/pending holds an entry for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The load step from pseudo-PFM at ss (2.7 V, network RC +27 %) gave
+       125 to 215 mV undershoot and up to 150 us recovery with a 12 kHz
+       double zero and 30 to 50 kHz crossover.
+     - serious
+     - Double zero near 15 kHz, both poles at 250 kHz or above, crossover
+       near 60 kHz nominal and 45 kHz or more at ss.
+     - Rows step_undershoot and step_recovery (step bench, every corner).
+       loop_phase_margin and the margin sweep need the model (pending).
+   * - R2
+     - A 200 kOhm network loaded VC with 14 pF, so 3 MHz took 10 to 22 uA in
+       the second stage and the idle sum reached 31 to 44 uA.
+     - serious
+     - Divider of 1 MOhm and 0.8 MOhm, network near 45 pF of MIM, about
+       1.5 pF on VC.
+     - Rows ea_phase_margin (ea_loop bench) and idle_current (idle bench).
+   * - R3
+     - The MIM corner with a free CLK-high width and an uncascoded charging
+       source took the frequency to 700 kHz at ff and 514 kHz at ss.
+     - serious
+     - Oscillator centred near 590 kHz with a cascoded charging current and
+       CLK high for 60 ns.
+     - Row pwm_freq (steady bench at 150 mA, every corner). The crossing
+       fast and hot at 2.7 V is pending with the crossings run.
+   * - R4
+     - A large standard-cell netlist made each whole-circuit run take 8 to
+       60 minutes.
+     - serious
+     - ruby_ctrl kept near 15 cells (7 after synthesis); each run covers only
+       the span that its figure needs.
+     - Run times of every bench and of CI, recorded with each change.
+   * - R5
+     - osc_start measured the release of the stopped clock, which needs no
+       charging current at all.
+     - serious
+     - first_pulse_us runs to the first CLK rising edge, which ends the first
+       full charge.
+     - Row osc_start. The planted fault that removes the charging current is
+       pending with the faults.
+   * - R6
+     - A 400 kOhm VREF divider behind the 5 kOhm source moved VOUT by 22 mV.
+     - serious
+     - No DC current from VREF.
+     - Project row vref_pin_current (steady bench, every corner and load).
+   * - R7
+     - A transient started above the mode trip took about 400 us to bleed
+       down and skewed the mean and the ripple.
+     - serious
+     - Start with VC below the lowest trip and VOUT a few mV low, and open
+       the window after the burst spacing has settled.
+     - steady and step start so; steady prints the spacing of the first and
+       last bursts.
+   * - R8
+     - With MODE high, CE release could start a cycle on a half-biased PWM
+       comparator.
+     - serious
+     - Logic reset held until BIAS_OK; reset dominates the MODE and HEAVY
+       sets.
+     - Project rows ce_start_first_on, ce_start_vout_max and
+       ce_start_vout_min (ce_start bench, MODE 0 and 1, every corner). The
+       case in the logic testbench is pending with the logic bench.
+   * - R9
+     - The switch node rings for about 50 us after a burst, so a short idle
+       window moved the mean by up to 8 uA.
+     - serious
+     - iq_ua is taken over a whole gap of 40 us or more.
+     - Row idle_current; steady prints the SW peak (sw_peak_v).
+   * - R10
+     - The idle text contradicted the idle table.
+     - minor
+     - The oscillator and ramp currents are switched off between bursts.
+     - Row idle_current.
+   * - R11
+     - A 15 mm pfet gives about 0.55 Ohm at 2.7 V.
+     - minor
+     - 21 mm, 0.43 Ohm at 2.7 V and 27 C from the gate_drv bench.
+     - gate_drv bench (rdson_ohm). Its use in the model is pending.
+   * - R12
+     - The stated reason for the mode threshold's spread was wrong.
+     - minor
+     - Reason corrected, numbers unchanged.
+     - Rows mode_threshold and mode_threshold_mismatch.
+   * - R13
+     - The 0.5 mA efficiency gain depends on the forced-PWM minimum pulse.
+     - minor
+     - The model reports the pulse width that it used.
+     - Row model_pfm_gain, pending with the model.
+
+2 Later cases
+=============
+
+Two more cases were raised against the plan after the first review. Both
+held, and both are now rows of the project's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 35 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VIN and VDD18 are independent, so the level shifter must switch at
+       5.5 V with VDD18 at 1.62 V, slow and cold, where the pull-downs are
+       weakest against the pull-ups. A stuck shifter would leave the switch
+       on.
+     - serious
+     - Shifter nfets are 40 times the pfets in W/L.
+     - Project rows shifter_on_delay and shifter_off_delay (gate_drv bench,
+       ss with VIN 5.5 V). The sf and fs crossings are run outside CI with
+       the crossings.
+   * - With CE low the error amplifier is unbiased and VC has no DC path, so
+       it can drift above the ramp's peak. After CE rises the first cycle
+       would run at full duty and VOUT would overshoot.
+     - serious
+     - VC is clamped to ground while the logic is in reset (HOLD), which
+       lasts until BIAS_OK.
+     - ce_start drops CE for 1 ms at 0.5 mA and raises it again with no
+       preset after CE falls; project rows hold the first on-time and VOUT.

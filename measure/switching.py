@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# switching.py  switching frequency, duty and burst spacing
+# ----------------------------------------------------------------------------
+import argparse
+import os
+
+import numpy as np
+
+from measure import waveform
+
+
+def running_periods(clock_rises, enable):
+    """Periods between CLK rising edges that both fall inside one enable interval."""
+    periods = []
+    for start, end in enable:
+        edges = clock_rises[(clock_rises >= start) & (clock_rises <= end)]
+        periods.extend(np.diff(edges))
+    return np.array(periods)
+
+
+def frequency_khz(clock_rises, enable):
+    periods = running_periods(clock_rises, enable)
+    if periods.size < 3:
+        raise waveform.MeasureError(f"only {periods.size} clock periods while running")
+    return 1e-3 / float(np.median(periods))
+
+
+def duty_pct(time, gate, level, start, end):
+    """Share of [start, end] during which the gate drive is on (gate above level)."""
+    on = (gate > level).astype(float)
+    return 100.0 * waveform.mean(time, on, start, end)
+
+
+def burst_spacing_us(wakes):
+    """Spacing of the first and of the last pair of burst starts, in us."""
+    if len(wakes) < 3:
+        raise waveform.MeasureError(f"only {len(wakes)} bursts; spacing needs three")
+    spacing = np.diff(wakes) * 1e6
+    return float(spacing[0]), float(spacing[-1])
+
+
+def measure(columns, vdd18, start, end):
+    time = columns["time"]
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10:
+        raise waveform.MeasureError("the window holds fewer than ten samples")
+    window = {name: values[inside] for name, values in columns.items()}
+    half = vdd18 / 2
+
+    enable = waveform.high_intervals(window["time"], window["v(osc_en)"], half)
+    rises = waveform.crossings(window["time"], window["v(clk)"], half, +1)
+    figures = {
+        "fsw_khz": frequency_khz(rises, enable),
+        "duty_pct": duty_pct(time, columns["v(gate_on)"], half, start, end),
+    }
+    # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps
+    wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
+    figures["bursts"] = float(len(wakes))
+    if len(wakes) >= 3:
+        figures["burst_first_us"], figures["burst_last_us"] = burst_spacing_us(wakes)
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="switching frequency and duty")
+    parser.add_argument("--start-us", type=float, required=True)
+    parser.add_argument("--end-us", type=float, required=True)
+    parser.add_argument("--file", default="wave.txt")
+    args = parser.parse_args(argv)
+
+    vdd18 = float(os.environ.get("SIGNOFF_VDD18", "nan"))
+    if not np.isfinite(vdd18):
+        raise waveform.MeasureError("SIGNOFF_VDD18 is not set")
+    path = os.path.join(waveform.run_folder(), args.file)
+    columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)"])
+    figures = measure(columns, vdd18, args.start_us * 1e-6, args.end_us * 1e-6)
+    waveform.report(figures)
+
+
+if __name__ == "__main__":
+    waveform.run(main)

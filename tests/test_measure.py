@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the measurement scripts
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import idle, mode, step, switching, waveform
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD18 = 1.8
+
+
+def square(time, frequency, duty, delay=0.0):
+    phase = ((time - delay) * frequency) % 1.0
+    return np.where(phase < duty, VDD18, 0.0)
+
+
+def converter(frequency=600e3, duty=0.3, bursts=None, span=100e-6, step=2e-9):
+    """CLK high for 60 ns at each period's end, gate on from CLK fall for duty."""
+    time = np.arange(0.0, span, step)
+    period = 1.0 / frequency
+    phase = (time % period) / period
+    clk = np.where(phase > 1 - 60e-9 / period, VDD18, 0.0)
+    gate = np.where(phase < duty, VDD18, 0.0)
+    osc_en = np.full_like(time, VDD18)
+    if bursts:
+        osc_en[:] = 0.0
+        for start, stop in bursts:
+            osc_en[(time >= start) & (time < stop)] = VDD18
+        clk = np.where(osc_en > 0, clk, VDD18)
+        gate = np.where(osc_en > 0, gate, 0.0)
+    return {"time": time, "v(clk)": clk, "v(gate_on)": gate, "v(osc_en)": osc_en}
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+# Switching frequency and duty
+
+def test_synthetic_gate_frequency_and_duty():
+    figures = switching.measure(converter(600e3, 0.3), VDD18, 10e-6, 90e-6)
+    assert figures["fsw_khz"] == pytest.approx(600.0, rel=2e-3)
+    assert figures["duty_pct"] == pytest.approx(30.0, abs=0.3)
+
+
+def test_factor_of_two_and_swapped_edge_are_seen():
+    figures = switching.measure(converter(300e3, 0.7), VDD18, 10e-6, 90e-6)
+    assert figures["fsw_khz"] == pytest.approx(300.0, rel=2e-3)
+    assert figures["duty_pct"] == pytest.approx(70.0, abs=0.3)
+
+
+def test_gaps_do_not_count_as_periods():
+    bursts = [(5e-6, 15e-6), (40e-6, 50e-6), (90e-6, 100e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)
+    assert figures["fsw_khz"] == pytest.approx(600.0, rel=5e-3)
+    assert figures["bursts"] == 3
+
+
+@pytest.mark.parametrize("wakes, first, last", [
+    ([0.0, 50e-6, 130e-6], 50.0, 80.0),
+    ([0.0, 80e-6, 130e-6], 80.0, 50.0),
+])
+def test_burst_spacing_keeps_its_order(wakes, first, last):
+    assert switching.burst_spacing_us(np.array(wakes)) == pytest.approx((first, last))
+
+
+def test_too_few_periods_fail():
+    columns = converter(600e3, 0.3, span=3e-6)
+    with pytest.raises(waveform.MeasureError):
+        switching.measure(columns, VDD18, 0.0, 2.9e-6)
+
+
+# Load step
+
+def dip(time, start, depth, recover):
+    """A triangular dip below 1.8 V starting at start, back at recover."""
+    middle = (start + recover) / 2
+    shape = np.interp(time, [start, middle, recover], [0.0, depth, 0.0], left=0.0, right=0.0)
+    return shape
+
+
+def test_step_undershoot_and_recovery():
+    time = np.linspace(0.0, 400e-6, 40001)
+    vout = 1.8 - dip(time, 100e-6, 0.1, 200e-6)
+    assert step.undershoot_mv(time, vout, 100e-6, 50e-6) == pytest.approx(100.0, abs=0.1)
+    # 1.746 is crossed on the way back 54/100 of the half-width before 200 us
+    assert step.recovery_us(time, vout, 100e-6) == pytest.approx(100.0 - 27.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.06), (0.06, 0.1)])
+def test_step_picks_the_deeper_dip_in_either_order(first, second):
+    time = np.linspace(0.0, 400e-6, 40001)
+    vout = 1.8 - dip(time, 100e-6, first, 140e-6) - dip(time, 200e-6, second, 240e-6)
+    assert step.undershoot_mv(time, vout, 100e-6, 50e-6) == pytest.approx(100.0, abs=0.1)
+    assert step.recovery_us(time, vout, 100e-6) > 100.0
+
+
+def test_overshoot_is_not_undershoot():
+    time = np.linspace(0.0, 400e-6, 40001)
+    vout = 1.8 + dip(time, 100e-6, 0.03, 140e-6)
+    assert step.undershoot_mv(time, vout, 100e-6, 50e-6) == pytest.approx(0.0, abs=0.1)
+    assert step.recovery_us(time, vout, 100e-6) == 0.0
+
+
+def test_output_left_outside_band_fails():
+    time = np.linspace(0.0, 400e-6, 401)
+    vout = np.where(time < 100e-6, 1.8, 1.7)
+    with pytest.raises(waveform.MeasureError):
+        step.recovery_us(time, vout, 100e-6)
+
+
+# Idle current
+
+def idle_record(gaps_ua):
+    """Bursts 10 us long, then gaps of 50 us drawing the given currents."""
+    time = np.arange(0.0, 60e-6 * len(gaps_ua) + 10e-6, 10e-9)
+    osc_en = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, level in enumerate(gaps_ua):
+        start = index * 60e-6
+        osc_en[(time >= start) & (time < start + 10e-6)] = VDD18
+        current[(time >= start + 10e-6) & (time < start + 60e-6)] = level * 1e-6
+        current[(time >= start) & (time < start + 10e-6)] = 2e-3
+    osc_en[time >= 60e-6 * len(gaps_ua)] = VDD18
+    return {"time": time, "v(osc_en)": osc_en, "v(gate_on)": np.zeros_like(time),
+            "i(vmvin)": current * 0.5, "i(vmpvin)": current * 0.3, "i(vmvdd18)": current * 0.2}
+
+
+@pytest.mark.parametrize("levels, answer", [([40.0, 20.0], 20.0), ([20.0, 40.0], 40.0)])
+def test_idle_takes_the_last_whole_gap(levels, answer):
+    iq, gap = idle.idle_ua(idle_record(levels), VDD18 / 2, 40e-6)
+    assert iq == pytest.approx(answer, rel=5e-3)
+    assert gap == pytest.approx(50.0, rel=1e-3)
+
+
+def test_idle_without_long_gap_fails():
+    with pytest.raises(waveform.MeasureError):
+        idle.idle_ua(idle_record([20.0, 20.0]), VDD18 / 2, 60e-6)
+
+
+# Bad input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.MeasureError):
+        waveform.read(str(tmp_path / "none.txt"), ["v(vout)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write(path, {"time": np.arange(5.0), "v(sw)": np.zeros(5)})
+    with pytest.raises(waveform.MeasureError):
+        waveform.read(str(path), ["v(vout)"])
+
+
+@pytest.mark.parametrize("body", [
+    "time v(vout)\n0 1.8\n1e-6 garbage\n",
+    "time v(vout)\n0 1.8\n1e-6\n",
+    "time v(vout)\n0 1.8\n1e-6 nan\n",
+    "0 1.8\n1e-6 1.8\n",
+    "",
+])
+def test_garbled_file_fails(tmp_path, body):
+    path = tmp_path / "wave.txt"
+    path.write_text(body)
+    with pytest.raises(waveform.MeasureError):
+        waveform.read(str(path), ["v(vout)"])
+
+
+def test_script_exits_non_zero_without_its_file(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "measure.step", "--step-us", "100",
+                           "--before-us", "50"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_script_prints_figures(tmp_path):
+    columns = converter(600e3, 0.25)
+    write(tmp_path / "wave.txt", columns)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "measure.switching", "--start-us", "10",
+                           "--end-us", "90"], env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["fsw_khz"]) == pytest.approx(600.0, rel=2e-3)
+    assert float(figures["duty_pct"]) == pytest.approx(25.0, abs=0.3)
+
+
+# Mode threshold
+
+def mode_record(rise_at, fall_at, valley=0.3, peak=0.9):
+    """Sawtooth at 600 kHz, VC a triangle from 0.3 to 0.6 V and back, HEAVY by levels."""
+    time = np.arange(0.0, 120e-6, 5e-9)
+    ramp = valley + (peak - valley) * ((time * 600e3) % 1.0)
+    vc = np.interp(time, [0.0, 60e-6, 120e-6], [0.3, 0.6, 0.3])
+    rising = time < 60e-6
+    heavy = np.where(rising, vc > rise_at, vc > fall_at) * VDD18
+    return {"time": time, "v(ramp)": ramp, "v(vc)": vc, "v(heavy)": heavy}
+
+
+@pytest.mark.parametrize("rise_at, fall_at", [(0.42, 0.40), (0.40, 0.42)])
+def test_mode_threshold_both_senses(rise_at, fall_at):
+    rising, falling, valley, peak = mode.thresholds_pct(mode_record(rise_at, fall_at), VDD18 / 2, 1e-6)
+    assert valley == pytest.approx(0.3, abs=1e-3)
+    assert peak == pytest.approx(0.9, abs=1e-3)
+    assert rising == pytest.approx(100 * (rise_at - 0.3) / 0.6, abs=0.1)
+    assert falling == pytest.approx(100 * (fall_at - 0.3) / 0.6, abs=0.1)
+
+
+def test_mode_threshold_uses_the_measured_swing():
+    rising, _, _, _ = mode.thresholds_pct(mode_record(0.42, 0.42, 0.3, 0.6), VDD18 / 2, 1e-6)
+    assert rising == pytest.approx(40.0, abs=0.2)
+
+
+def test_mode_without_trip_fails():
+    columns = mode_record(0.7, 0.7)
+    with pytest.raises(waveform.MeasureError):
+        mode.thresholds_pct(columns, VDD18 / 2, 1e-6)
