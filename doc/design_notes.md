@@ -22,7 +22,9 @@ The figures below come from the schematic, with IB fed as 1 uA in parallel with 
 | mode_cmp supply (uA) | cmp_offset | 3.41 | 3.22 | 3.83 |
 | mode_cmp delay, 50 mV or more past the threshold (ns) | cmp_delay | 140 | 122 | 169 |
 
-Supply currents are VIN and VDD18 together in the worse output state, and they include the 1 uA that IB carries. Two more draws of 16 samples at tt gave offset sigmas of 2.14 mV and 2.28 mV for pwm_cmp and 3.57 mV and 4.04 mV for mode_cmp (cmp_offset, seeds 2 and 3), which shows how loose a 16-sample estimate is.
+Supply currents are VIN and VDD18 together in the worse output state, and they include the 1 uA that IB carries. Two more draws of 16 samples at tt gave offset sigmas of 2.14 mV and 2.28 mV for pwm_cmp and 3.57 mV and 4.04 mV for mode_cmp (cmp_offset, seeds 2 and 3), which shows how loose a 16-sample estimate is. With mismatch, the worst pwm_cmp delay over 16 samples was 53.8 ns at tt, 52.9 ns at ss and 54.9 ns at ff (cmp_delay).
+
+At the crossings of the ranges, the worst pwm_cmp delay was 47.0 ns at ff with 2.7 V and 35.0 ns at ss with 5.5 V (cmp_delay), and the mode threshold was 125.9 mV and 117.2 mV (cmp_offset).
 
 ### 1.2 Failures met and fixed
 
