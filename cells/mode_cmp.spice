@@ -8,8 +8,8 @@
 * Bias
 * ---------------------------------------------------------------------------
 
-* The tail copies IB 1 to 1 and sets Vov of the B fingers, so it sets the
-* threshold. L=4 keeps the copy steady across VIN.
+* Tail and load copy IB 1 to 1. The tail sets Vov of the B fingers and with it
+* the threshold, and L=4 keeps the copy steady across VIN.
 XPB    IB    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPT    TAIL  IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPL    O2    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -46,7 +46,7 @@ XN2    D2    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=16  nf=1 ad=
 * small gate to keep D2 light
 XN3    O2    D2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* inverter on VDD18
+* inverter on VDD18, pfet three times wider against its low drive at 1.62 V
 XN5    OUT   O2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
 XP5    OUT   O2    VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58
 

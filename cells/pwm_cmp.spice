@@ -43,7 +43,7 @@ XN2    D2    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=6   nf=1 ad=
 * small gate to keep D2 light, trips near mid-swing of D2
 XN3    O2    D2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* inverter on VDD18
+* inverter on VDD18, pfet three times wider against its low drive at 1.62 V
 XN5    OUT   O2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XP5    OUT   O2    VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
@@ -51,6 +51,7 @@ XP5    OUT   O2    VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=
 * EN level shift to VIN
 * ---------------------------------------------------------------------------
 
+* EN inverter on VDD18
 XN6    ENB   EN    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XP6    ENB   EN    VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
