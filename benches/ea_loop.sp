@@ -28,8 +28,18 @@ Cbias       ib           0            1p
 Xamp        vin 0 ib vref inn vc hold  error_amp
 Xnetwork    vout fb vc 0               loop_filter
 
-* both comparator inputs, until their cells are instantiated here
-Ccomparators vc          0            0.2p
+* both comparators load VC, RAMP and VLO held at mid-ramp and valley
+Vvdd18      vdd18        0            {vdd18}
+Vramp       ramp_source  0            0.6
+Rramp       ramp_source  ramp         10k
+Vvlo        vlo_source   0            0.3
+Rvlo        vlo_source   vlo          10k
+Ipwm        ib_pwm       0            dc 1u
+Imode       ib_mode      0            dc 1u
+Xpwm        vin 0 vdd18 ib_pwm vdd18 ramp vc pwm_off  pwm_cmp
+Xmode       vin 0 vdd18 ib_mode vc vlo heavy          mode_cmp
+Cnext       pwm_off      0            25f
+Cnext2      heavy        0            25f
 
 * ---------------------------------------------------------------------------
 * Loop break at the INN gate, Tian's two-injection method
