@@ -12,12 +12,15 @@ Vlog_osc   vdd18       vdd18_osc   0
 Vlog_ramp  vdd18       vdd18_ramp  0
 
 * bias stand-ins, one sink for each block
-Ibias_osc  ib_osc      0           dc 1u
-Rbias_osc  ib_osc      0           20meg
-Cbias_osc  ib_osc      0           1p
-Ibias_ramp ib_ramp     0           dc 1u
-Rbias_ramp ib_ramp     0           20meg
-Cbias_ramp ib_ramp     0           1p
+Ibs        0           ibias       dc 1u
+Rbs        ibias       0           20meg
+Cbs        ibias       0           1p
+Vce        ce          0           {vdd18}
+Xbias      vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
+* the other blocks' bias diodes
+Xdiode_ea   ib_ea   ib_ea   vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdiode_pwm  ib_pwm  ib_pwm  vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdiode_mode ib_mode ib_mode vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Vref_src   vref_src    0           0.8
 Rref       vref_src    vref        5k

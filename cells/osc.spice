@@ -13,11 +13,14 @@ XPref1     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5
 XPref2     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPref3     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPref4     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPrefc     mirror      cascode     ref_mid     VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XRcas      mirror      cascode     GND              sky130_fd_pr__res_high_po    w=0.35 l=350
+XPrefc     mirror      IB     ref_mid     VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XRcas      mirror      IB     GND              sky130_fd_pr__res_high_po    w=0.35 l=350
 
-* The nfet cascode holds IB one VGS below VDD18, so the bias sink sees no VIN
-XNref      cascode     VDD18       IB          GND  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9    as=2.9    pd=20.58  ps=20.58
+* IB is the foot of the self-biased cascode; the bias block sinks 1 uA here.
+* The cascode and mirror gates are bypassed to VIN, because the switched
+* branches kick them at every edge and shift the mean charging current.
+XCbyp_cas  VIN         IB          sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCbyp_mir  VIN         mirror      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------------------
 * OSC_EN level shift
@@ -49,10 +52,10 @@ XPchg2     charge_mid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5
 XPchg3     charge_mid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPchg4     charge_mid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPchgs     charge_cas  stop        charge_mid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPchgc     timing      cascode     charge_cas  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPchgc     timing      IB     charge_cas  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=96   l=6   ad=27.84  as=27.84  pd=192.58 ps=192.58
 
-* 2 pF for 1.6 us from 0 to VREF at 1 uA
-XCtiming   timing      GND         sky130_fd_pr__cap_mim_m3_1 w=31.8 l=31.8
+* 1.8 pF, about 1.55 us from 0 to VREF at the bias block's 0.96 uA
+XCtiming   timing      GND         sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 XNtiming   timing      clk_high    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 Cwire_timing timing    GND         5f
 
@@ -62,7 +65,7 @@ Cwire_timing timing    GND         5f
 
 * 8 uA tail
 XPmaint    main_tmid   mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XPmaintc   main_tcas   cascode     main_tmid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPmaintc   main_tcas   IB     main_tmid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
 XPmaints   main_tail   stop        main_tcas   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * pair small to keep gate load off the timing node
@@ -74,7 +77,7 @@ Cwire_main_right main_right GND    3f
 
 * second stage, 8 uA against twice the load fingers
 XPmains    main_smid   mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XPmainsc   main_scas   cascode     main_smid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPmainsc   main_scas   IB     main_smid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
 XPmainss   main_out    stop        main_scas   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNmain2    main_out    main_right  GND         GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPmainoff  main_out    run         VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -93,14 +96,14 @@ XNmaini    main_trip   main_out    GND         GND  sky130_fd_pr__nfet_g5v0d10v5
 
 * sixteen units, 4 uA into 0.27 pF reaches VREF in about 50 ns
 XPpls      pulse_mid   mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58 m=16
-XPplsc     pulse_cas   cascode     pulse_mid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPplsc     pulse_cas   IB     pulse_mid   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
 XPplss     pulse       stop        pulse_cas   VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 XCpulse    pulse       GND         sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XNpulse    pulse       hold_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58   ps=4.58
 Cwire_pulse pulse      GND         5f
 
 XPpulset   pulse_tmid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XPpulsetc  pulse_tcas  cascode     pulse_tmid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPpulsetc  pulse_tcas  IB     pulse_tmid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
 XPpulsets  pulse_tail  stop        pulse_tcas  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 XPpulsea   pulse_left  pulse       pulse_tail  pulse_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
@@ -110,7 +113,7 @@ XNpulseb   pulse_right pulse_left  GND         GND  sky130_fd_pr__nfet_g5v0d10v5
 Cwire_pulse_right pulse_right GND  3f
 
 XPpulses   pulse_smid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XPpulsesc  pulse_scas  cascode     pulse_smid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XPpulsesc  pulse_scas  IB     pulse_smid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
 XPpulsess  pulse_out   stop        pulse_scas  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNpulse2   pulse_out   pulse_right GND         GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPpulseoff pulse_out   run         VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58   ps=2.58

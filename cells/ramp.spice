@@ -13,11 +13,10 @@ XPref1     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5
 XPref2     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPref3     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPref4     ref_mid     mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPrefc     mirror      cascode     ref_mid     VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
-XRcas      mirror      cascode     GND              sky130_fd_pr__res_high_po    w=0.35 l=350
+XPrefc     mirror      IB     ref_mid     VIN  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=2   ad=9.28   as=9.28   pd=64.58  ps=64.58
+XRcas      mirror      IB     GND              sky130_fd_pr__res_high_po    w=0.35 l=350
 
-* The nfet cascode holds IB one VGS below VDD18, so the bias sink sees no VIN
-XNref      cascode     VDD18       IB          GND  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9    as=2.9    pd=20.58  ps=20.58
+* IB is the foot of the self-biased cascode; the bias block sinks 1 uA here
 
 * ---------------------------------------------------------------------------
 * OSC_EN level shift
@@ -60,7 +59,7 @@ XPramp18   ramp_mid    mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5
 XPramp19   ramp_mid    mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPramp20   ramp_mid    mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPramps    ramp_cas    stop        ramp_mid    VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPrampc    RAMP        cascode     ramp_cas    VIN  sky130_fd_pr__pfet_g5v0d10v5 w=40   l=2   ad=11.6   as=11.6   pd=80.58  ps=80.58
+XPrampc    RAMP        IB     ramp_cas    VIN  sky130_fd_pr__pfet_g5v0d10v5 w=120  l=6   ad=34.8   as=34.8   pd=240.58 ps=240.58
 
 * 13.6 pF gives 0.6 V in 1.63 us at 5 uA
 XCramp     RAMP        pedestal    sky130_fd_pr__cap_mim_m3_1 w=82 l=82
@@ -86,7 +85,7 @@ Cwire_pedestal pedestal GND        5f
 
 * one unit of current into twenty units of resistance
 XPvalley   valley_mid  mirror      VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPvalleyc  VLO         cascode     valley_mid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPvalleyc  VLO         IB     valley_mid  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=24   l=6   ad=6.96   as=6.96   pd=48.58  ps=48.58
 
 XRvalley1  VLO         valley1     GND              sky130_fd_pr__res_high_po    w=1    l=188
 XRvalley2  valley1     valley2     GND              sky130_fd_pr__res_high_po    w=1    l=188

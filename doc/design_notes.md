@@ -156,3 +156,11 @@ The failures below were met on the schematic in the osc_run and osc_start testbe
 **2.2 Bias kick at wake.** When OSC_EN rises, the enable switches kick the shared mirror and cascode gates by about 50 mV through the gate capacitance of the switched branches. So the first charge is about 20% shorter than a free-running one (first_pulse_us 1.36 at tt against a 1.70 us period), and VLO rises by about 18 mV and settles in about 1 us.
 
 **2.3 Idle current includes the IB leg.** Each block keeps its IB diode leg on while stopped, so VLO is held for the mode comparator and the mirrors need not settle again at wake. The 1 uA sunk by the bias block therefore flows from VIN through each block. Without that leg, the osc draws under 0.05 uA while stopped and the ramp 0.3 uA (the 0.25 uA valley copy).
+
+### 3.3 Found at integration
+
+**Oscillator and ramp bias with the bias block.** Symptom: the blocks' IB pins sat one VGS below VDD18 (0.56 to 0.8 V at ss), below the compliance of the bias block's cascoded sinks (about 0.9 V). Cause: each block had an nfet cascode on IB, gated by VDD18, which was only needed against the 20 MOhm of the bench's stand-in source. Fix: the nfet cascode is removed and IB is the foot of the self-biased pfet cascode. The benches now take their currents from the bias block.
+
+**Frequency and valley 23 % high at ss with VIN 5.5 V.** Symptom: at ss and -20 C the oscillator ran at 622 kHz with VIN 5.5 V against 505 kHz at 2.7 V, with an ideal 0.96 uA sink on IB. The ramp valley and VLO moved by 90 mV the same way. Cause: the charging, ramp and valley cascodes (L = 2 um) carry up to 5 V from source to drain, and at ss and -20 C their drain current rises with that voltage. Fix: these three cascodes are L = 6 um at the same W/L. The spread from 2.7 V to 5.5 V at ss is now 1.3 % in frequency and 4 mV in VLO (osc_run, schematic).
+
+**Frequency 8 % low with the bias block.** Symptom: 545 kHz at tt. Cause: the block was centred with a sink of 1 uA plus its 20 MOhm, while the bias block delivers 0.96 uA (its input diode loses 4 % to the IBIAS source's 20 MOhm). Fix: the timing capacitor is 1.8 pF, which gives 590 kHz at tt, 526 kHz at ss and 673 kHz at ff (osc_run, schematic).
