@@ -36,3 +36,13 @@ D1    0 sw schottky
 .model schottky d(is=1.5u n=1.05 rs=0.1 cjo=80p m=0.5 vj=0.35 bv=30 ibv=1m eg=0.69 xti=2)
 
 XDUT vin pvin vdd18 0 0 sw vout vref ibias ce mode ruby_burst
+
+* settled start
+* VC starts below the lowest mode trip and VOUT a few mV low, since a start
+* from above bleeds away only through the load. The gate is held off and the
+* oscillator's timing nodes are empty during the operating point, so the
+* inductor starts empty and the oscillator at the start of a cycle; a DC
+* solution can otherwise leave both timing nodes charged, which the
+* oscillator never leaves.
+.ic v(vout)=1.795 v(xdut.xfilt.lead)=0.8 v(xdut.xfilt.integrate)=0.8 v(xdut.vc)=0.40
++ v(xdut.gate_on)=0 v(xdut.xosc.timing)=0 v(xdut.xosc.pulse)=0 v(xdut.ramp)=0.3

@@ -35,12 +35,11 @@ CPWM pwm_off 0 25f
 CHVY heavy   0 25f
 CCLK clk     0 25f
 
-.tran 5n 130u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(heavy) v(vc) v(vlo)
-run
+tran 5n 130u 0 20n
 wrdata wave.txt v(ramp) v(heavy) v(vc) v(vlo)
 .endc
 .end

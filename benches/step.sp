@@ -11,18 +11,13 @@ VMODE mode_src 0 0
 RMODE mode_src mode 1k
 ILOAD vout 0 pwl(0 5m 150u 5m 151u 100m)
 
-* settled start at 5 mA
-.ic v(vout)=1.795 v(xdut.xfilt.lead)=0.8 v(xdut.xfilt.integrate)=0.8 v(xdut.vc)=0.40 v(xdut.gate_on)=0
-
-.tran 5n 300u 0 20n
-.meas tran vout_pre_v avg v(vout) from=100u to=150u
-.meas tran vout_end_v avg v(vout) from=280u to=300u
-
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vc) v(xdut.osc_en)
-run
+tran 5n 300u 0 20n
+meas tran vout_pre_v avg v(vout) from=100u to=150u
+meas tran vout_end_v avg v(vout) from=280u to=300u
 wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en)
 .endc
 .end

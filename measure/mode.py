@@ -10,7 +10,7 @@ from measure import waveform
 
 
 def thresholds_pct(columns, level, start):
-    """Duty at which HEAVY rises (VC rising) and falls (VC falling).
+    """Duty at which HEAVY first rises (VC rising) and last falls (VC falling).
 
     The duty is (VC - valley) / (peak - valley), with the valley and peak of
     the same run's sawtooth after start.
@@ -22,11 +22,14 @@ def thresholds_pct(columns, level, start):
     if peak - valley < 0.1:
         raise waveform.MeasureError(f"the sawtooth swings only {peak - valley:.3f} V")
 
+    # Near the trip HEAVY can toggle with the sawtooth's ripple on VLO, so the
+    # rising threshold is the first rise and the falling one the last fall.
     def at(direction):
         edges = waveform.crossings(time[after], columns["v(heavy)"][after], level, direction)
-        if len(edges) != 1:
-            raise waveform.MeasureError(f"HEAVY has {len(edges)} edges of sense {direction}")
-        vc = float(np.interp(edges[0], time, columns["v(vc)"]))
+        if len(edges) == 0:
+            raise waveform.MeasureError(f"HEAVY has no edge of sense {direction}")
+        edge = edges[0] if direction > 0 else edges[-1]
+        vc = float(np.interp(edge, time, columns["v(vc)"]))
         return 100.0 * (vc - valley) / (peak - valley)
 
     return at(+1), at(-1), valley, peak

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -49,10 +50,14 @@ def measure(columns, vdd18, start, end):
 
     enable = waveform.high_intervals(window["time"], window["v(osc_en)"], half)
     rises = waveform.crossings(window["time"], window["v(clk)"], half, +1)
-    figures = {
-        "fsw_khz": frequency_khz(rises, enable),
-        "duty_pct": duty_pct(time, columns["v(gate_on)"], half, start, end),
-    }
+    figures = {"duty_pct": duty_pct(time, columns["v(gate_on)"], half, start, end)}
+
+    # A burst of one cycle has no period; the frequency is printed only where
+    # the oscillator runs for three periods or more at a stretch.
+    if running_periods(rises, enable).size >= 3:
+        figures["fsw_khz"] = frequency_khz(rises, enable)
+    else:
+        print("note: no run of three clock periods; fsw_khz not printed", file=sys.stderr)
     # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps
     wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
     figures["bursts"] = float(len(wakes))

@@ -31,8 +31,9 @@ def read(path, needed):
         raise MeasureError(f"{path}: a value is not a number")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    # Nets inside the converter are written as v(xdut.NET); read them as v(NET)
-    header = [name.replace("xdut.", "") for name in header]
+    # Nets inside the converter are written as v(xdut.NET); read them as v(NET),
+    # and ammeters in lower case as i(vmvin)
+    header = [name.lower().replace("xdut.", "") for name in header]
     columns = dict(zip(header, data.T))
     missing = [name for name in needed if name not in columns]
     if missing:

@@ -76,7 +76,15 @@ def test_burst_spacing_keeps_its_order(wakes, first, last):
 def test_too_few_periods_fail():
     columns = converter(600e3, 0.3, span=3e-6)
     with pytest.raises(waveform.MeasureError):
-        switching.measure(columns, VDD18, 0.0, 2.9e-6)
+        switching.frequency_khz(waveform.crossings(columns["time"], columns["v(clk)"], 0.9, +1),
+                                [(0.0, 2.9e-6)])
+
+
+def test_single_cycle_bursts_print_no_frequency():
+    bursts = [(start, start + 1.6e-6) for start in np.arange(5e-6, 100e-6, 15e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)
+    assert "fsw_khz" not in figures
+    assert figures["bursts"] == len(bursts)
 
 
 # Load step
@@ -219,6 +227,17 @@ def test_mode_threshold_both_senses(rise_at, fall_at):
 def test_mode_threshold_uses_the_measured_swing():
     rising, _, _, _ = mode.thresholds_pct(mode_record(0.42, 0.42, 0.3, 0.6), VDD18 / 2, 1e-6)
     assert rising == pytest.approx(40.0, abs=0.2)
+
+
+def test_mode_chatter_takes_first_rise_and_last_fall():
+    columns = mode_record(0.42, 0.40)
+    time, vc = columns["time"], columns["v(vc)"]
+    # a second rise and fall just after the first trip, while VC still climbs
+    chatter = (vc > 0.43) & (vc < 0.44) & (time < 60e-6)
+    columns["v(heavy)"] = np.where(chatter, 0.0, columns["v(heavy)"])
+    rising, falling, _, _ = mode.thresholds_pct(columns, VDD18 / 2, 1e-6)
+    assert rising == pytest.approx(100 * 0.12 / 0.6, abs=0.1)
+    assert falling == pytest.approx(100 * 0.10 / 0.6, abs=0.1)
 
 
 def test_mode_without_trip_fails():
