@@ -84,7 +84,6 @@ Croute_mode  out_mode  0  20f
 * Analysis
 * ---------------------------------------------------------------------------
 
-.tran 2n 19u
 .csparam half = {vdd18/2}
 .csparam cm_low = {cm_low}
 .csparam cm_high = {cm_high}
@@ -92,7 +91,7 @@ Croute_mode  out_mode  0  20f
 .save v(inp_low) v(inp_high) v(out_low) v(out_high) v(inp_mode) v(out_mode) i(Vsense_low) i(V18_low)
 
 .control
-run
+tran 2n 19u
 
 * running
 meas tran rise_low   trig v(inp_low)  val=$&cm_low  rise=1 td=13.9u targ v(out_low)  val=$&half rise=1 td=13.9u

@@ -69,14 +69,13 @@ Cload_mode  out_mode  0  22.3f
 * Analysis
 * ---------------------------------------------------------------------------
 
-.tran 10n 41u
 .csparam half = {vdd18/2}
 .csparam cm = {cm}
 .csparam vlo = {vlo}
 .save v(inp_pwm) v(out_pwm) v(out_idle) v(inp_mode) v(out_mode) i(Vsense_mode) i(V18_mode)
 
 .control
-run
+tran 10n 41u
 
 * trip points
 meas tran up_pwm    find v(inp_pwm)  when v(out_pwm)=$&half  rise=1

@@ -164,3 +164,23 @@ The failures below were met on the schematic in the osc_run and osc_start testbe
 **Frequency and valley 23 % high at ss with VIN 5.5 V.** Symptom: at ss and -20 C the oscillator ran at 622 kHz with VIN 5.5 V against 505 kHz at 2.7 V, with an ideal 0.96 uA sink on IB. The ramp valley and VLO moved by 90 mV the same way. Cause: the charging, ramp and valley cascodes (L = 2 um) carry up to 5 V from source to drain, and at ss and -20 C their drain current rises with that voltage. Fix: these three cascodes are L = 6 um at the same W/L. The spread from 2.7 V to 5.5 V at ss is now 1.3 % in frequency and 4 mV in VLO (osc_run, schematic).
 
 **Frequency 8 % low with the bias block.** Symptom: 545 kHz at tt. Cause: the block was centred with a sink of 1 uA plus its 20 MOhm, while the bias block delivers 0.96 uA (its input diode loses 4 % to the IBIAS source's 20 MOhm). Fix: the timing capacitor is 1.8 pF, which gives 590 kHz at tt, 526 kHz at ss and 673 kHz at ff (osc_run, schematic).
+
+## 4 Bias, gate driver and logic
+
+**Bias copies 8 % low.** Symptom: each 1 uA copy read 0.92 uA at tt (bias_check). Cause: the output cascodes held the mirror drains near 0.2 V while the input diode sat at 0.77 V. Fix: the cascode gate comes from a stack of half-size copies of the input diode and of an output cascode, so each mirror drain sits at the diode's voltage. The copies now read 0.96 uA at tt; the rest is the 4 % that the IBIAS source's 20 MOhm takes at the pin.
+
+**BIAS_OK pull-up outside the model.** Symptom: ngspice found no model for a pfet of L = 40 um. Cause: the g5v0d10v5 bins end at L = 20 um and W = 0.42 um. Fix: two L = 20 um devices in series.
+
+**Logic refused by the SystemVerilog front end.** Symptom: Yosys's read_slang stopped on the OSC_EN flop ("multiple asynchronous loads unsupported"). Cause: the flop needs an asynchronous set (wake) and an asynchronous reset (CE, BIAS_OK). Fix: the synthesis script reads the file with read_verilog -sv, which maps it to a sky130_fd_sc_hd__dfbbp_1.
+
+## 5 Whole converter
+
+**Oscillator stuck after the operating point.** Symptom: in the first whole-converter run CLK stayed low and RAMP sat at VIN, so the switch never closed. Cause: the DC solution charged both of the oscillator's timing nodes, a state that the oscillator's latch never leaves. From a real power-up the oscillator starts stopped, with both nodes empty. Fix: the converter decks hold the timing nodes, RAMP, VC, the network and the gate drive at their settled start values during the operating point (benches/converter.inc).
+
+**False clock pulses.** Symptom: about one CLK pulse in twenty came 0.6 us after the previous one, always at the switch's turn-off. Cause: with the trapezoidal rule and the default truncation test, ngspice took the whole SW edge in one 16 ns step and the oscillator's latch flipped. Fix: Gear integration with trtol 3 for every run (signoff/ruby_burst.toml), which removed the false pulses at about the same run time.
+
+**Every deck ran twice.** Symptom: a 250 us steady run took 10 minutes and param measurements printed "failed". Cause: ngspice in batch mode runs the netlist's .tran and then the .control section's own run, and re-evaluates the measurements after the second run. Fix: decks that write waveforms run their transient from the .control section only, and derived figures are computed there.
+
+**Kickback on VC.** At each ramp reset the PWM comparator's input pair pulls VC down by 0.1 to 0.15 V for about 100 ns (steady at tt). The dip is seen by the mode comparator, and at 50 mA it sometimes ends a burst early, so the converter mixes PWM and pseudo-PFM near the mode threshold. The output stays inside the 3 % band. This is not fixed yet.
+
+**First cycle after CE.** Symptom: after CE rises, the first switch pulse runs for 0.4 to 0.7 us at 3.6 V with VC near 0.6 V, though VC was held at ground until the reset was released. Cause: while VC is clamped the error amplifier's first stage saturates, so VC slews up for about 0.3 us after the clamp opens. The pulse is bounded by the ramp, and the project row ce_start_first_on holds it at 1 us. This is not fixed yet.
