@@ -81,7 +81,7 @@ not built yet, the row says so and signoff/pending holds an entry for it.
      - serious
      - Logic reset held until BIAS_OK; reset dominates the MODE and HEAVY
        sets.
-     - Project rows ce_start_first_on, ce_start_vout_max and
+     - Project rows ce_start_max_on, ce_start_vout_max and
        ce_start_vout_min (ce_start bench, MODE 0 and 1, every corner). The
        case in the logic testbench is pending with the logic bench.
    * - R9

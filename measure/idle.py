@@ -38,9 +38,7 @@ def main(argv):
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
-    vdd18 = float(os.environ.get("SIGNOFF_VDD18", "nan"))
-    if vdd18 != vdd18:
-        raise waveform.MeasureError("SIGNOFF_VDD18 is not set")
+    vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
     columns = waveform.read(path, ["v(osc_en)", "v(gate_on)"] + SUPPLIES)
     iq, gap = idle_ua(columns, vdd18 / 2, args.shortest_us * 1e-6)

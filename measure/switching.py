@@ -73,9 +73,7 @@ def main(argv):
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
-    vdd18 = float(os.environ.get("SIGNOFF_VDD18", "nan"))
-    if not np.isfinite(vdd18):
-        raise waveform.MeasureError("SIGNOFF_VDD18 is not set")
+    vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
     columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)"])
     figures = measure(columns, vdd18, args.start_us * 1e-6, args.end_us * 1e-6)

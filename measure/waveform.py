@@ -92,6 +92,15 @@ def run(main):
         sys.exit(1)
 
 
+def corner_value(name):
+    """A corner's supply as the sign-off tool sets it, SIGNOFF_VDD or SIGNOFF_VDD18."""
+    text = os.environ.get(f"SIGNOFF_{name}", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name} is not set") from None
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

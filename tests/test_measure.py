@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure import idle, mode, step, switching, waveform
+from measure import enable, idle, mode, step, switching, waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD18 = 1.8
@@ -244,3 +244,39 @@ def test_mode_without_trip_fails():
     columns = mode_record(0.7, 0.7)
     with pytest.raises(waveform.MeasureError):
         mode.thresholds_pct(columns, VDD18 / 2, 1e-6)
+
+
+# Switch on-times after CE
+
+def enable_record(pulses, vdd=5.5):
+    time = np.arange(0.0, 100e-6, 5e-9)
+    ce = np.where((time < 10e-6) | (time >= 30e-6), VDD18, 0.0)
+    gate = np.full_like(time, vdd)
+    for start, width in pulses:
+        gate[(time >= start) & (time < start + width)] = 0.0
+    return {"time": time, "v(ce)": ce, "v(xdrv.pg)": gate}
+
+
+@pytest.mark.parametrize("pulses, longest", [
+    ([(40e-6, 0.4e-6), (60e-6, 1.2e-6)], 1.2e-6),
+    ([(40e-6, 1.2e-6), (60e-6, 0.4e-6)], 1.2e-6),
+])
+def test_enable_finds_pulses_after_the_last_ce_rise(pulses, longest):
+    columns = enable_record([(5e-6, 2e-6)] + pulses)
+    release, found = enable.on_times(columns, 5.5, VDD18)
+    assert release == pytest.approx(30e-6, abs=1e-8)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(40e-6, abs=1e-8)
+    assert max(b - a for a, b in found) == pytest.approx(longest, abs=1e-8)
+
+
+def test_enable_sees_no_pulse():
+    release, found = enable.on_times(enable_record([(5e-6, 2e-6)]), 5.5, VDD18)
+    assert found == []
+
+
+def test_enable_without_ce_rise_fails():
+    columns = enable_record([])
+    columns["v(ce)"] = np.zeros_like(columns["time"])
+    with pytest.raises(waveform.MeasureError):
+        enable.on_times(columns, 5.5, VDD18)

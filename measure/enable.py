@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# enable.py  switch on-times after CE rises again
+# ----------------------------------------------------------------------------
+import argparse
+import os
+
+from measure import waveform
+
+
+def on_times(columns, vdd, vdd18):
+    """Switch on-intervals (gate below VIN/2) after the last rise of CE.
+
+    Returns the CE rise time and the list of (start, end) pairs. An interval
+    still open at the end of the record counts up to the end.
+    """
+    time = columns["time"]
+    rises = waveform.crossings(time, columns["v(ce)"], vdd18 / 2, +1)
+    if len(rises) == 0:
+        raise waveform.MeasureError("CE never rises")
+    release = rises[-1]
+    after = time >= release
+    # The switch is on while its gate is low, so invert before finding intervals
+    gate_low = vdd - columns["v(xdrv.pg)"][after]
+    return release, waveform.high_intervals(time[after], gate_low, vdd / 2)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="on-times after CE")
+    parser.add_argument("--file", default="wave.txt")
+    args = parser.parse_args(argv)
+
+    vdd = waveform.corner_value("VDD")
+    vdd18 = waveform.corner_value("VDD18")
+    path = os.path.join(waveform.run_folder(), args.file)
+    columns = waveform.read(path, ["v(ce)", "v(xdrv.pg)"])
+    release, pulses = on_times(columns, vdd, vdd18)
+    # No pulse at all is a valid outcome at light load: the longest on-time
+    # is then zero, and the pulse count says so.
+    longest = max((end - start for start, end in pulses), default=0.0)
+    figures = {"pulses": float(len(pulses)), "max_on_us": 1e6 * longest}
+    if pulses:
+        figures["first_after_us"] = 1e6 * (pulses[0][0] - release)
+        figures["first_on_us"] = 1e6 * (pulses[0][1] - pulses[0][0])
+    waveform.report(figures)
+
+
+if __name__ == "__main__":
+    waveform.run(main)
