@@ -140,5 +140,6 @@ held, and both are now rows of the project's configuration.
      - serious
      - VC is clamped to ground while the logic is in reset (HOLD), which
        lasts until BIAS_OK.
-     - ce_start drops CE for 1 ms at 0.5 mA and raises it again with no
-       preset after CE falls; project rows hold the first on-time and VOUT.
+     - ce_start drops CE for 200 us at 0.5 mA and raises it again with no
+       preset after CE falls, MODE 0 and 1, every corner; project rows hold
+       the longest on-time after CE (ce_start_max_on) and VOUT.

@@ -16,9 +16,30 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below holds the figures of the specification's rows from the schematic at the typical corner (3.6 V, 27 C, VDD18 1.8 V), with every analog block as transistors and the synthesised logic as the kit's cell netlists. Each figure names the bench that made it; all were run with `signoff sim signoff/ruby_burst.toml BENCH --corner tt` on the commit that added this table. The slow and fast corners are in the sign-off report and in section 4 of doc/datasheet.md. No block is drawn yet, so no figure comes from an extracted layout.
+The table below gives each row's worst figure at each corner, all from the schematic, with every analog block as transistors and the synthesised logic as the kit's cell netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V); mode_threshold_mismatch is the worst of 16 mismatch samples at each corner. The figures come from the `signoff run` that .ci/run made on a clean clone of commit a30279f, and the table was generated from its spec/values.csv by scripts/corner_table.py. Rows from vref_pin_current down are the project's own. No block is drawn yet, so no figure comes from an extracted layout, and the rows of the model, the logic bench and the flow are open (signoff/pending).
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | ss | ff |
+|---|---|---|---|---|---|
+| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  |
+| vout | 1.746 to 1.854 | V | 1.802 | 1.796 | 1.79 |
+| pwm_freq | 510 to 690 | kHz | 589.9 | 530.2 | 673 |
+| pfm_ripple | at most 40 | mV | 4.992 | 11.14 | 34.97 |
+| pfm_ripple_tt | at most 40 | mV | 4.992 |  |  |
+| step_undershoot | at most 150 | mV | 50.14 | 99.09 | 80.65 |
+| step_recovery | at most 100 | us | 0 | 91.64 | 40.12 |
+| idle_current | at most 30 | uA | 13.83 |  |  |
+| mode_threshold | 10 to 30 | % | 18.93 | 17.26 | 22.52 |
+| mode_threshold_mismatch | 10 to 30 | % | 14.44 | 12.14 | 26.09 |
+| ea_phase_margin | at least 45 | deg | 92.91 | 102.2 | 86.39 |
+| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.385 |
+| vref_pin_current | at most 0.4 | uA | 5.897e-05 | 8.8e-05 | 4.467e-05 |
+| shifter_on_delay | at most 20 | ns |  | 4.278 |  |
+| shifter_off_delay | at most 20 | ns |  | 2.654 |  |
+| ce_start_max_on | at most 1.0 | us | 0.2704 | 0.3271 | 0 |
+| ce_start_vout_max | at most 1.854 | V | 1.812 | 1.799 | 1.832 |
+| ce_start_vout_min | at least 1.746 | V | 1.782 | 1.78 | 1.801 |
+
+The ce_start rows come from CE held low for 200 us at 0.5 mA and raised again, with MODE at 0 and 1; an on-time of 0 means that no switch pulse was needed within the 500 us that follow.
 
 ## 3 Using the repository
 

@@ -31,9 +31,30 @@ In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fall
 
 ## 4 Electrical characteristics
 
-The table below gives the figures of the specification's rows at each corner. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). They come from `signoff run signoff/ruby_burst.toml` on the schematic.
+The table below gives each row's worst figure at each corner. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the schematic in the `signoff run` of .ci/run on a clean clone of commit a30279f; the table was generated from that run's spec/values.csv by scripts/corner_table.py.
 
-CORNER_TABLE
+| Row | Limit | Unit | tt | ss | ff |
+|---|---|---|---|---|---|
+| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  |
+| vout | 1.746 to 1.854 | V | 1.802 | 1.796 | 1.79 |
+| pwm_freq | 510 to 690 | kHz | 589.9 | 530.2 | 673 |
+| pfm_ripple | at most 40 | mV | 4.992 | 11.14 | 34.97 |
+| pfm_ripple_tt | at most 40 | mV | 4.992 |  |  |
+| step_undershoot | at most 150 | mV | 50.14 | 99.09 | 80.65 |
+| step_recovery | at most 100 | us | 0 | 91.64 | 40.12 |
+| idle_current | at most 30 | uA | 13.83 |  |  |
+| mode_threshold | 10 to 30 | % | 18.93 | 17.26 | 22.52 |
+| mode_threshold_mismatch | 10 to 30 | % | 14.44 | 12.14 | 26.09 |
+| ea_phase_margin | at least 45 | deg | 92.91 | 102.2 | 86.39 |
+| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.385 |
+| vref_pin_current | at most 0.4 | uA | 5.897e-05 | 8.8e-05 | 4.467e-05 |
+| shifter_on_delay | at most 20 | ns |  | 4.278 |  |
+| shifter_off_delay | at most 20 | ns |  | 2.654 |  |
+| ce_start_max_on | at most 1.0 | us | 0.2704 | 0.3271 | 0 |
+| ce_start_vout_max | at most 1.854 | V | 1.812 | 1.799 | 1.832 |
+| ce_start_vout_min | at least 1.746 | V | 1.782 | 1.78 | 1.801 |
+
+At 150 mA the switching frequency is 590 kHz at tt, 530 kHz at ss and 673 kHz at ff. The step from 5 to 100 mA is hardest at ss, where the output falls 99 mV and is back inside 3 % after 92 us. The VREF pin draws under 0.1 nA. The shifter rows are taken at ss with VIN raised to 5.5 V, so VDD18 is 1.62 V against the highest VIN.
 
 ## 5 Blocks
 

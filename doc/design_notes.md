@@ -183,4 +183,6 @@ The failures below were met on the schematic in the osc_run and osc_start testbe
 
 **Kickback on VC.** At each ramp reset the PWM comparator's input pair pulls VC down by 0.1 to 0.15 V for about 100 ns (steady at tt). The dip is seen by the mode comparator, and at 50 mA it sometimes ends a burst early, so the converter mixes PWM and pseudo-PFM near the mode threshold. The output stays inside the 3 % band. This is not fixed yet.
 
-**First cycle after CE.** Symptom: after CE rises, the first switch pulse runs for 0.4 to 0.7 us at 3.6 V with VC near 0.6 V, though VC was held at ground until the reset was released. Cause: while VC is clamped the error amplifier's first stage saturates, so VC slews up for about 0.3 us after the clamp opens. The pulse is bounded by the ramp, and the project row ce_start_max_on holds it at 1 us. This is not fixed yet.
+**First cycle after CE.** Symptom: after CE rises, one switch pulse of 0.27 us at 3.6 V (ce_start, tt, MODE 0) comes 3.8 us after CE, although VC was held at ground until the reset was released. Cause: while VC is clamped the error amplifier's first stage saturates, so VC slews up to about 0.6 V for 0.3 us after the clamp opens. The pulse is bounded by the ramp, and the project row ce_start_max_on holds every on-time after CE to 1 us. This is not fixed yet.
+
+**Slow return after CE.** Symptom: at 0.5 mA no further pulse follows within 500 us of CE, and VOUT drifts down at the load's 23 mV/ms (1.782 V at the end of the ce_start run at tt). Cause: VC restarts from ground and must climb about 0.4 V to the mode trip through the network's integrator, whose drive is the small error of a nearly settled output. The output stays inside the 3 % band in every ce_start run. A clamp to just below VLO, with the amplifier's first stage held at its operating point, would shorten this; it is not built yet.
