@@ -58,6 +58,7 @@ def measure(columns, vdd18, start, end):
         figures["fsw_khz"] = frequency_khz(rises, enable)
     else:
         print("note: no run of three clock periods; fsw_khz not printed", file=sys.stderr)
+
     # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps
     wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
     figures["bursts"] = float(len(wakes))

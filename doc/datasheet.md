@@ -65,8 +65,8 @@ The blocks and their supply currents between bursts are listed below.
 | bias | IBIAS into an nfet diode, cascoded 1 uA copies, BIAS_OK detector | 1.1 uA (bias_check, tt) |
 | error_amp | folded cascode, degenerated PMOS pair, common-source second stage, Miller | 7.1 uA (ea_swing, tt) |
 | loop_filter | divider 1 MOhm / 0.8 MOhm, type III network, 35 pF of MIM | 1.0 uA from VOUT |
-| osc | cascoded charging current into 1.8 pF, compared with VREF, 60 ns reset pulse | 1.0 uA stopped (osc_run, tt) |
-| ramp | 5 uA into 13.4 pF on a 0.3 V res_high_po pedestal, valley copy VLO | 1.3 uA stopped (osc_run, tt) |
+| osc | cascoded charging current into 1.8 pF, compared with VREF, 60 ns reset pulse | 0.96 uA stopped (osc_run, tt) |
+| ramp | 5 uA into 13.4 pF on a 0.3 V res_high_po pedestal, valley copy VLO | 1.2 uA stopped (osc_run, tt) |
 | pwm_cmp | two-stage PMOS-input comparator, tail raised from 1 to 8 uA while running | 3.5 uA idle (cmp_delay, tt) |
 | mode_cmp | same topology, 6 to 2 unit fingers | 3.4 uA (cmp_offset, tt) |
 | gate_drv | ratioed level shifter, five-stage taper, 21 mm power pfet | leakage only |
