@@ -38,11 +38,21 @@ D1    0 sw schottky
 XDUT vin pvin vdd18 0 0 sw vout vref ibias ce mode ruby_burst
 
 * settled start
-* VC starts below the lowest mode trip and VOUT a few mV low, since a start
-* from above bleeds away only through the load. The gate is held off and the
+* VC starts just below the lowest mode trip and VOUT a few mV low, since a
+* start from above bleeds away only through the load. The error amplifier's
+* first-stage output starts near its operating point, because the operating
+* point leaves it at a rail with VC forced and the Miller capacitor would
+* take microseconds to pull it back. The gate is held off and the
 * oscillator's timing nodes are empty during the operating point, so the
 * inductor starts empty and the oscillator at the start of a cycle; a DC
 * solution can otherwise leave both timing nodes charged, which the
-* oscillator never leaves.
-.ic v(vout)=1.795 v(xdut.xfilt.lead)=0.8 v(xdut.xfilt.integrate)=0.8 v(xdut.vc)=0.40
+* oscillator never leaves. BIAS_OK's hold-off starts discharged, so the
+* logic is out of reset from the first step.
+* VC starts at the duty that the load needs at t = 0 (start_load, set by each
+* deck), from the CCM and DCM duty estimates, and never below 0.39 V.
+.param duty_ccm = {(1.8 + 0.6*start_load)/vdd}
+.param duty_dcm = {sqrt(2*4.7u*590k*start_load*1.8/(vdd*(vdd - 1.8)))}
+.param vc_start = {max(0.39, 0.3 + 0.56*min(duty_ccm, duty_dcm))}
+.ic v(vout)=1.797 v(xdut.xfilt.lead)=0.8 v(xdut.xfilt.integrate)=0.8 v(xdut.vc)={vc_start}
++ v(xdut.xea.stage1)=0.82 v(xdut.xbias.okn)=0
 + v(xdut.gate_on)=0 v(xdut.xosc.timing)=0 v(xdut.xosc.pulse)=0 v(xdut.ramp)=0.3

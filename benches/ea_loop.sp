@@ -12,6 +12,8 @@ ea_loop  error amplifier loop gain inside its network
 Vvin        vin          0            {vdd}
 Vhold       hold_drive   0            0
 Rhold       hold_drive   hold         1k
+Vmode       mode_drive   0            0
+Rmode       mode_drive   mode         1k
 
 Vref        vref_source  0            0.8
 Rref        vref_source  vref         5k
@@ -25,7 +27,7 @@ Cbias       ib           0            1p
 * Amplifier in its network
 * ---------------------------------------------------------------------------
 
-Xamp        vin 0 ib vref inn vc hold  error_amp
+Xamp        vin 0 vdd18 ib vref inn vc hold vlo mode  error_amp
 Xnetwork    vout fb vc 0               loop_filter
 
 * both comparators load VC, RAMP and VLO held at mid-ramp and valley

@@ -1,17 +1,23 @@
-ea_swing  error amplifier output range, hold clamp and supply current
+ea_swing  error amplifier output range, floor, hold and supply current
 * ---------------------------------------------------------------------------
-* ea_swing.sp  error amplifier output range, hold clamp and supply current
+* ea_swing.sp  error amplifier output range, floor, hold and supply current
 * ---------------------------------------------------------------------------
 
 .param vset        = 0.6
 .param servo_gain  = 4
 .param hold_forced = 0
+.param mode_forced = 0
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and bias
 * ---------------------------------------------------------------------------
 
 Vvin        vin          0            {vdd}
+Vvdd18      vdd18        0            {vdd18}
+Vvlo        vlo_source   0            0.3
+Rvlo        vlo_source   vlo          10k
+Vmode       mode_drive   0            {mode_forced*vdd18}
+Rmode       mode_drive   mode         1k
 
 * HOLD rises at 1 us with a 2 ns edge
 Vhold       hold_pulse   0            pwl(0 0 1u 0 1.002u {vdd18})
@@ -31,7 +37,7 @@ Cbias       ib           0            1p
 * Amplifier in its network
 * ---------------------------------------------------------------------------
 
-Xamp        vin 0 ib vref inn vc hold  error_amp
+Xamp        vin 0 vdd18 ib vref inn vc hold vlo mode  error_amp
 Xnetwork    vout fb vc 0               loop_filter
 
 * both comparator inputs, until their cells are instantiated here
@@ -59,8 +65,8 @@ op
 let ivin_ua = -i(vvin)*1e6
 echo "ivin_ua = $&ivin_ua"
 
-* gain at both ends of the VC range
-alterparam vset = 0.2
+* gain just above the floor and at the top of the range
+alterparam vset = 0.45
 reset
 ac lin 1 0.1 0.1
 let gain_low_db = db(v(vc)/(v(vref) - v(inn)))
@@ -71,12 +77,17 @@ ac lin 1 0.1 0.1
 let gain_high_db = db(v(vc)/(v(vref) - v(inn)))
 echo "gain_high_db = $&gain_high_db"
 
-* hold clamp from VC = 1.1 V
+* hold from VC = 1.1 V: VC parks on the floor
 tran 2n 10u
-meas tran clamp_s trig at=1u targ v(vc) val=0.1 fall=1
-meas tran vc_hold_v max v(vc) from=3u to=10u
-let clamp_ns = clamp_s*1e9
-echo "clamp_ns = $&clamp_ns"
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt v(vc) v(hold) v(xamp.stage1) v(xamp.auto_a) v(inn)
+meas tran hold_s trig at=1u targ v(vc) val=0.45 fall=1
+meas tran vc_hold_v avg v(vc) from=8u to=10u
+let hold_ns = hold_s*1e9
+let hold_mv = (vc_hold_v - 0.3)*1e3
+echo "hold_ns = $&hold_ns"
+echo "hold_mv = $&hold_mv"
 
 * output limits, loop opened in DC
 alterparam servo_gain = 0

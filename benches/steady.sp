@@ -2,28 +2,32 @@ steady: whole converter at a constant load
 * ----------------------------------------------------------------------------
 * steady.sp  whole converter at a constant load
 * ----------------------------------------------------------------------------
+* MODE is low unless a row sets it
+.param mode = 0
+.param start_load = {iload}
 .include benches/converter.inc
 
 * pins and load
 VCE   ce_src 0 {vdd18}
 RCE   ce_src ce 1k
-VMODE mode_src 0 0
+VMODE mode_src 0 {mode*vdd18}
 RMODE mode_src mode 1k
-ILOAD vout 0 {iload}
+* the load ramps in over 1 us, so the board ESL sees no step at t = 0
+ILOAD vout 0 pwl(0 0 1u {iload})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) i(VMREF)
-tran 5n 250u 0 20n
+tran 5n 200u 0 20n
 
 * figures over the settled window
-meas tran vout_v avg v(vout) from=100u to=250u
-meas tran vout_max max v(vout) from=100u to=250u
-meas tran vout_min min v(vout) from=100u to=250u
-meas tran vref_pin_a avg i(VMREF) from=100u to=250u
+meas tran vout_v avg v(vout) from=50u to=200u
+meas tran vout_max max v(vout) from=50u to=200u
+meas tran vout_min min v(vout) from=50u to=200u
+meas tran vref_pin_a avg i(VMREF) from=50u to=200u
 meas tran sw_peak_v max v(sw)
-meas tran vc_mean_v avg v(xdut.vc) from=100u to=250u
+meas tran vc_mean_v avg v(xdut.vc) from=50u to=200u
 let ripple_mv = (vout_max - vout_min)*1e3
 let vref_pin_ua = abs(vref_pin_a)*1e6
 echo "ripple_mv = $&ripple_mv"

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* error_amp.spice  folded-cascode error amplifier with hold clamp
+* error_amp.spice  folded-cascode error amplifier with VC floor
 * ---------------------------------------------------------------------------
 
-.subckt error_amp VIN GND IB INP INN VC HOLD
+.subckt error_amp VIN GND VDD18 IB INP INN VC HOLD VLO MODE
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -82,11 +82,85 @@ XCCOMP    compensate  VC                           sky130_fd_pr__cap_mim_m3_1   
 XRZERO    stage1      compensate  GND              sky130_fd_pr__res_high_po    w=0.35 l=60
 
 * ---------------------------------------------------------------------------
-* Hold clamp
+* VC floor
 * ---------------------------------------------------------------------------
 
-* sinks far more than the 2 uA pull-up with VC below 0.1 V
-XMNHOLD   VC          HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* A replica of the mode comparator's pair compares VC with VLO. In automatic
+* mode four A fingers on VC against two B fingers on VLO balance at about
+* 0.69 of the mode trip; with MODE high two against three balance about
+* 40 mV below VLO, so forced PWM can still skip pulses. Fingers and tails are
+* the mode comparator's own units, so the floor follows the trip over corners.
+XMPFTA    float_auto  IB          VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMPFTF    float_forced IB         VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+XMPFAD1   float_auto  float_auto  float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA1   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAB1   auto_b      VLO         float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA2   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA3   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAB2   auto_b      VLO         float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA4   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAD2   float_auto  float_auto  float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+XMPFFD1   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFB1   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFA1   forced_a    VC          float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFB2   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFA2   forced_a    VC          float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFB3   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFD2   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Mirror loads pass on only the A side's excess over the B side: below the
+* floor the excess flows into a diode, and above it the diode is off, so the
+* floor adds nothing to the loop.
+XMNFAB    auto_b      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFAA    auto_a      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFAX    auto_a      auto_a      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFFB    forced_b    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFFA    forced_a    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFFX    forced_a    forced_a    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* In operation a weak copy of the excess sinks from INN, so the floor works
+* through the integrator like a small error at FB. It is slow, ignores the
+* comparators' kicks at VC, and keeps the first stage out of saturation.
+* Its gain times R4 stays near 0.5, which keeps this outer loop stable.
+XMNFAS    INN         auto_a      auto_run    GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNFAR    auto_run    hold_b      auto_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFFS    INN         forced_a    forced_run  GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNFFR    forced_run  hold_b      forced_on   GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* During HOLD a strong copy of the automatic-mode excess sinks from stage1
+* instead, for a floor that acts within a microsecond. It parks VC at the
+* automatic floor in either mode, so forced PWM restarts near light-load
+* duty instead of below the valley.
+XMNFAH    stage1      auto_a      auto_hold   GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNFAK    auto_hold   HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* mode select
+XMNFAE    auto_on     mode_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFFE    forced_on   MODE        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* MODE and HOLD inverters on VDD18
+XMPMB     mode_b      MODE        VDD18       VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNMB     mode_b      MODE        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPHB     hold_b      HOLD        VDD18       VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNHB     hold_b      HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Hold
+* ---------------------------------------------------------------------------
+
+* HOLD adds four sink units (2 uA) on the INN side, more than the first
+* stage's whole output range, which pushes stage1 up and VC down onto the
+* strong floor copy. Once VC rests there the push and the copy cancel at
+* stage1, so the first stage sits at its operating point and VC does not move
+* when HOLD falls. A clamp to ground would saturate the first stage instead,
+* and VC would overshoot when it opened.
+XMNHOLDS1 fold_n      bias_n      hold_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNHOLDS2 fold_n      bias_n      hold_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNHOLDS3 fold_n      bias_n      hold_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNHOLDS4 fold_n      bias_n      hold_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNHOLDE  hold_on     HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -20,24 +20,24 @@ XRBOT3    bottom_2  bottom_3  GND   sky130_fd_pr__res_high_po   w=0.35 l=204.9
 XRBOT4    bottom_3  GND       GND   sky130_fd_pr__res_high_po   w=0.35 l=204.9
 
 * ---------------------------------------------------------------------------
-* Input branch, zero 12 kHz and pole 400 kHz
+* Input branch, zero 18 kHz and pole 450 kHz
 * ---------------------------------------------------------------------------
 
-* C3 12.9 pF, bottom plate on VOUT
-XC3       lead      VOUT            sky130_fd_pr__cap_mim_m3_1  w=80.1 l=80.1
-* R3 31 kOhm
-XR3       lead      FB        GND   sky130_fd_pr__res_high_po   w=0.35 l=30.9
+* C3 8.84 pF, bottom plate on VOUT
+XC3       lead      VOUT            sky130_fd_pr__cap_mim_m3_1  w=66.3 l=66.3
+* R3 40 kOhm, a pole low enough to keep the amplifier's own loop stable
+XR3       lead      FB        GND   sky130_fd_pr__res_high_po   w=0.35 l=39.2
 
 * ---------------------------------------------------------------------------
-* Feedback branch, zero 12 kHz and pole 400 kHz
+* Feedback branch, zero 18 kHz and pole 1 MHz
 * ---------------------------------------------------------------------------
 
-* R4 620 kOhm
-XR4       FB        integrate GND   sky130_fd_pr__res_high_po   w=0.35 l=637.1
-* C1 21.4 pF, bottom plate on VC
-XC1       integrate VC              sky130_fd_pr__cap_mim_m3_1  w=103.3 l=103.3
-* C2 0.66 pF, bottom plate on VC
-XC2       FB        VC              sky130_fd_pr__cap_mim_m3_1  w=18.0 l=18.0
+* R4 1.0 MOhm
+XR4       FB        integrate GND   sky130_fd_pr__res_high_po   w=0.35 l=1004
+* C1 8.84 pF, bottom plate on VC
+XC1       integrate VC              sky130_fd_pr__cap_mim_m3_1  w=66.3 l=66.3
+* C2 0.16 pF, bottom plate on VC
+XC2       FB        VC              sky130_fd_pr__cap_mim_m3_1  w=8.7 l=8.7
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -24,15 +24,36 @@ def on_times(columns, vdd, vdd18):
     return release, waveform.high_intervals(time[after], gate_low, vdd / 2)
 
 
+def output_excursion_pct(columns, vdd18, before):
+    """VOUT's highest and lowest excursions after CE falls, in % of its level before.
+
+    The level is the mean over the before interval that ends where CE first
+    falls. Returns (rise, drop), each positive when VOUT leaves the level in
+    that direction.
+    """
+    time = columns["time"]
+    falls = waveform.crossings(time, columns["v(ce)"], vdd18 / 2, -1)
+    if len(falls) == 0:
+        raise waveform.MeasureError("CE never falls")
+    fall = falls[0]
+    level = waveform.mean(time, columns["v(vout)"], fall - before, fall)
+    after = columns["v(vout)"][time >= fall]
+    rise = 100.0 * (float(after.max()) - level) / level
+    drop = 100.0 * (level - float(after.min())) / level
+    return rise, drop
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="on-times after CE")
+    parser.add_argument("--before-us", type=float, required=True,
+                        help="length of the averaging window before CE falls")
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
     vdd = waveform.corner_value("VDD")
     vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
-    columns = waveform.read(path, ["v(ce)", "v(xdrv.pg)"])
+    columns = waveform.read(path, ["v(ce)", "v(xdrv.pg)", "v(vout)"])
     release, pulses = on_times(columns, vdd, vdd18)
     # No pulse at all is a valid outcome at light load: the longest on-time
     # is then zero, and the pulse count says so.
@@ -41,6 +62,8 @@ def main(argv):
     if pulses:
         figures["first_after_us"] = 1e6 * (pulses[0][0] - release)
         figures["first_on_us"] = 1e6 * (pulses[0][1] - pulses[0][0])
+    figures["vout_rise_pct"], figures["vout_drop_pct"] = output_excursion_pct(
+        columns, vdd18, args.before_us * 1e-6)
     waveform.report(figures)
 
 

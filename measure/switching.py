@@ -40,6 +40,27 @@ def burst_spacing_us(wakes):
     return float(spacing[0]), float(spacing[-1])
 
 
+def kick_mv(time, vc, clock_rises, before=100e-9, after=300e-9):
+    """Deepest dip of VC below its level just before a CLK rising edge, in mV.
+
+    The ramp resets while CLK is high, and the PWM comparator's input pair
+    pulls VC through its gate charge. The level is the mean over the before
+    interval, the dip the lowest VC in the after interval.
+    """
+    dips = []
+    for edge in clock_rises:
+        if edge - before < time[0] or edge + after > time[-1]:
+            continue
+        level = waveform.mean(time, vc, edge - before, edge)
+        inside = (time >= edge) & (time <= edge + after)
+        if not inside.any():
+            continue
+        dips.append(level - float(vc[inside].min()))
+    if not dips:
+        raise waveform.MeasureError("no CLK rising edge with VC recorded around it")
+    return 1e3 * max(dips)
+
+
 def measure(columns, vdd18, start, end):
     time = columns["time"]
     inside = (time >= start) & (time <= end)
@@ -59,9 +80,13 @@ def measure(columns, vdd18, start, end):
     else:
         print("note: no run of three clock periods; fsw_khz not printed", file=sys.stderr)
 
-    # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps
+    if "v(vc)" in columns:
+        figures["vc_kick_mv"] = kick_mv(window["time"], window["v(vc)"], rises)
+
+    # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps. The
+    # count covers the window alone, so a start-up burst is not counted.
     wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
-    figures["bursts"] = float(len(wakes))
+    figures["bursts"] = float(np.count_nonzero((wakes >= start) & (wakes <= end)))
     if len(wakes) >= 3:
         figures["burst_first_us"], figures["burst_last_us"] = burst_spacing_us(wakes)
     return figures
@@ -76,7 +101,7 @@ def main(argv):
 
     vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
-    columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)"])
+    columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)", "v(vc)"])
     figures = measure(columns, vdd18, args.start_us * 1e-6, args.end_us * 1e-6)
     waveform.report(figures)
 

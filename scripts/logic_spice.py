@@ -15,6 +15,11 @@ import sys
 
 SUPPLY = {"VPWR": "VDD18", "VPB": "VDD18", "VGND": "GND", "VNB": "GND"}
 
+# Junction estimate
+# The kit's cell netlists carry no source and drain areas, so each side gets
+# the width times one contacted diffusion length.
+DIFFUSION_UM = 0.29
+
 # Wire estimate
 # A few fF a net for local routing, plus one fF for each pin that it reaches.
 WIRE_BASE_FF = 2.0
@@ -42,6 +47,30 @@ def read_cells(path):
     if not cells:
         raise SystemExit(f"no subcircuit found in {path}")
     return cells
+
+
+def number(text):
+    """A netlist number, with the kit's 'u' suffix read under its scale of 1e-6."""
+    return float(text[:-1]) * 1e-6 if text.lower().endswith("u") else float(text)
+
+
+def with_junctions(text):
+    """Add ad, as, pd and ps to every MOSFET of a cell that has none."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        is_fet = fields and fields[0][:1].upper() == "X" and any(
+            "fet" in field and field.startswith("sky130_fd_pr__") for field in fields)
+        if is_fet and not re.search(r"\bad\s*=", line, re.I):
+            width = re.search(r"\bw\s*=\s*(\S+)", line, re.I)
+            if not width:
+                raise SystemExit(f"MOSFET without a width: {line}")
+            w = number(width.group(1))
+            area = w * DIFFUSION_UM
+            perimeter = 2 * (w + DIFFUSION_UM)
+            line += f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def net_names(module):
@@ -111,7 +140,7 @@ def convert(module, cells, top):
     text.append(f".ends {top}")
     text.append("")
     for kind in used:
-        text.append(cells[kind][1].rstrip())
+        text.append(with_junctions(cells[kind][1].rstrip()))
     return "\n".join(text) + "\n", len(body)
 
 

@@ -33,7 +33,8 @@ def converter(frequency=600e3, duty=0.3, bursts=None, span=100e-6, step=2e-9):
             osc_en[(time >= start) & (time < stop)] = VDD18
         clk = np.where(osc_en > 0, clk, VDD18)
         gate = np.where(osc_en > 0, gate, 0.0)
-    return {"time": time, "v(clk)": clk, "v(gate_on)": gate, "v(osc_en)": osc_en}
+    vc = np.full_like(time, 0.5)
+    return {"time": time, "v(clk)": clk, "v(gate_on)": gate, "v(osc_en)": osc_en, "v(vc)": vc}
 
 
 def write(path, columns):
@@ -85,6 +86,53 @@ def test_single_cycle_bursts_print_no_frequency():
     figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)
     assert "fsw_khz" not in figures
     assert figures["bursts"] == len(bursts)
+
+
+def kicked(depths, at_edge=True):
+    """A flat VC with triangular dips of the given depths, one every period."""
+    columns = converter(600e3, 0.3, span=20e-6)
+    time = columns["time"]
+    rises = waveform.crossings(time, columns["v(clk)"], VDD18 / 2, +1)
+    vc = np.full_like(time, 0.5)
+    for edge, depth in zip(rises[2:], depths):
+        start = edge if at_edge else edge - 0.8e-6
+        vc -= np.interp(time, [start, start + 50e-9, start + 150e-9], [0.0, depth, 0.0],
+                        left=0.0, right=0.0)
+    columns["v(vc)"] = vc
+    return columns
+
+
+@pytest.mark.parametrize("depths", [(0.010, 0.030), (0.030, 0.010)])
+def test_kick_is_the_deepest_dip_at_a_reset(depths):
+    figures = switching.measure(kicked(depths), VDD18, 1e-6, 19e-6)
+    assert figures["vc_kick_mv"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_kick_scales_with_the_dip():
+    figures = switching.measure(kicked((0.060,)), VDD18, 1e-6, 19e-6)
+    assert figures["vc_kick_mv"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_dip_away_from_a_reset_is_not_a_kick():
+    figures = switching.measure(kicked((0.030,), at_edge=False), VDD18, 1e-6, 19e-6)
+    assert figures["vc_kick_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_bursts_before_the_window_are_not_counted():
+    bursts = [(start, start + 1.6e-6) for start in np.arange(5e-6, 100e-6, 15e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 50e-6, 108e-6)
+    assert figures["bursts"] == 4
+
+
+def test_script_fails_without_vc(tmp_path):
+    columns = converter(600e3, 0.25)
+    del columns["v(vc)"]
+    write(tmp_path / "wave.txt", columns)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "measure.switching", "--start-us", "10",
+                           "--end-us", "90"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
 
 
 # Load step
@@ -254,7 +302,8 @@ def enable_record(pulses, vdd=5.5):
     gate = np.full_like(time, vdd)
     for start, width in pulses:
         gate[(time >= start) & (time < start + width)] = 0.0
-    return {"time": time, "v(ce)": ce, "v(xdrv.pg)": gate}
+    vout = np.full_like(time, 1.8)
+    return {"time": time, "v(ce)": ce, "v(xdrv.pg)": gate, "v(vout)": vout}
 
 
 @pytest.mark.parametrize("pulses, longest", [
@@ -280,3 +329,32 @@ def test_enable_without_ce_rise_fails():
     columns["v(ce)"] = np.zeros_like(columns["time"])
     with pytest.raises(waveform.MeasureError):
         enable.on_times(columns, 5.5, VDD18)
+
+
+@pytest.mark.parametrize("high, low", [(0.018, 0.009), (0.009, 0.018)])
+def test_output_excursion_both_ways(high, low):
+    columns = enable_record([])
+    time = columns["time"]
+    columns["v(vout)"] = (1.8 + high * np.exp(-((time - 50e-6) / 2e-6) ** 2)
+                          - low * np.exp(-((time - 70e-6) / 2e-6) ** 2))
+    rise, drop = enable.output_excursion_pct(columns, VDD18, 5e-6)
+    assert rise == pytest.approx(100 * high / 1.8, abs=0.01)
+    assert drop == pytest.approx(100 * low / 1.8, abs=0.01)
+
+
+def test_output_excursion_is_taken_from_the_level_before_ce():
+    columns = enable_record([])
+    time = columns["time"]
+    # 1.82 V before CE falls at 10 us, 1.80 V after: a 1.1 % drop and a
+    # negative rise
+    columns["v(vout)"] = np.where(time < 10e-6, 1.82, 1.80)
+    rise, drop = enable.output_excursion_pct(columns, VDD18, 5e-6)
+    assert drop == pytest.approx(100 * 0.02 / 1.82, abs=0.01)
+    assert rise == pytest.approx(-100 * 0.02 / 1.82, abs=0.01)
+
+
+def test_output_excursion_without_ce_fall_fails():
+    columns = enable_record([])
+    columns["v(ce)"] = np.full_like(columns["time"], VDD18)
+    with pytest.raises(waveform.MeasureError):
+        enable.output_excursion_pct(columns, VDD18, 5e-6)
