@@ -50,14 +50,4 @@ XN3    O2    D2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 ad=
 XN5    OUT   O2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58
 XP5    OUT   O2    VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-
-Cwire_TAIL  TAIL  GND  5f
-Cwire_D1    D1    GND  3f
-Cwire_D2    D2    GND  3f
-Cwire_O2    O2    GND  3f
-Cwire_OUT   OUT   GND  20f
-
 .ends mode_cmp
