@@ -11,7 +11,7 @@ CONFIG   = signoff/ruby_burst.toml
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    = $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all logic layout tt test pytest signoff clean
+.PHONY: all logic layout tt crossings test pytest signoff clean
 
 all: logic layout
 
@@ -41,6 +41,25 @@ tt: logic
 	signoff sim $(CONFIG) steady --corner tt --at iload=5m,50m,150m
 	signoff sim $(CONFIG) step --corner tt
 	signoff sim $(CONFIG) idle --corner tt
+
+# Crossings of the ranges, outside sign-off
+# Each block's shortest bench and the whole converter at 5 and 150 mA run at
+# the corners of crossings/corners.toml. Rows with mismatch get one sample
+# there. The logs are kept in build/crossings.
+CROSSINGS = ss_cold_5v5,ff_hot_2v7,sf_cold_5v5,fs_cold_5v5,ff_rc_high,ss_rc_low
+CROSSING_BENCHES = bias_check ea_loop floor osc_start cmp_delay mode gate_drv
+DRAWN_BENCHES = pwm_cmp:pwm_delay mode_cmp:mode_trip ramp:ramp_swing
+
+crossings: logic layout
+	mkdir -p build/crossings
+	signoff sim crossings/ruby_burst.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 1 -j 4 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	for pair in $(DRAWN_BENCHES); do \
+	    signoff sim crossings/$${pair%%:*}.toml $${pair##*:} --corner $(CROSSINGS) \
+	        --samples 1 -j 4 --out build/crossings/$${pair%%:*}; \
+	done 2>&1 | tee build/crossings/drawn.log
+	signoff sim crossings/ruby_burst.toml steady --corner $(CROSSINGS) --at iload=5m,150m \
+	    -j 4 --out build/crossings/steady 2>&1 | tee build/crossings/steady.log
 
 # Tests and sign-off
 test: pytest signoff

@@ -29,8 +29,8 @@ VCLK       clk_src     0           {vdd18}
 RCLK       clk_src     clk         1k
 
 * VOUT 30 mV high until 30 us, so VC rests on the floor, then a slow fall
-* to 20 mV low walks VC up through the mode trip
-VOUTS      vout_src    0           pwl(0 1.83 30u 1.83 70u 1.78)
+* to 40 mV low walks VC up through the mode trip, whatever the offset
+VOUTS      vout_src    0           pwl(0 1.83 30u 1.83 70u 1.76)
 ROUT       vout_src    vout        10m
 
 * ---------------------------------------------------------------------------
@@ -53,11 +53,11 @@ CHVY       heavy       0           25f
 
 .control
 save v(vc) v(vlo) v(heavy) v(vout) v(xea.stage1) v(xea.auto_a)
-tran 10n 90u 0 50n
+tran 10n 100u 0 50n
 
 meas tran floor_v avg v(vc) from=25u to=30u
 meas tran vlo_v avg v(vlo) from=25u to=30u
-meas tran trip_s when v(heavy)=0.8 rise=last
+meas tran trip_s when v(heavy)=0.8 rise=1 td=30u
 meas tran trip_v find v(vc) at=trip_s
 meas tran vlo_trip_v find v(vlo) at=trip_s
 let floor_mv = (floor_v - vlo_v)*1e3
