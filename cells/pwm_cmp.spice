@@ -26,11 +26,22 @@ XPLB   O2    IB    LS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=
 * First stage
 * ---------------------------------------------------------------------------
 
-* Input pair, 96 um2 each for the offset and W/L 24 for gm/I. The body is on
-* VIN so that body effect lifts the tail at 0.3 V input, which keeps the pair
-* out of triode against the mirror's Vgs at ff.
-XP1    D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=48  l=2   nf=2 ad=6.96  as=13.92 pd=48.58 ps=97.16
-XP2    D2    INN   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=48  l=2   nf=2 ad=6.96  as=13.92 pd=48.58 ps=97.16
+* Input pair in ABBA order with dummies, one instance a finger so that each
+* draws its own mismatch. The gates are kept small because their charge lands
+* on VC at every ramp reset, and the loop's integrator removes the larger
+* offset. The body is on VIN so that body effect lifts the tail at 0.3 V
+* input, which keeps the pair out of triode against the mirror's Vgs at ff.
+XDP0   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP1A   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2A   D2    INN   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2B   D2    INN   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP1B   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XDP5   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* D2 clamp near 1.3 V. Without it D2 rises to the tail while RAMP is above
+* VC, the INN fingers go into triode, and their channel charge kicks VC when
+* the ramp resets. Gate on GND and body on VIN keep it off near the trip.
+XPK    GND   GND   D2    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * mirror load, 36 um2 for matching, Vgs near 1 V
 XN1    D1    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=6   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -60,15 +71,5 @@ XN7    ENL   EN    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=
 XN8    ENH   ENB   GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XP7    ENL   ENH   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XP8    ENH   ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-
-Cwire_TAIL  TAIL  GND  5f
-Cwire_D1    D1    GND  3f
-Cwire_D2    D2    GND  3f
-Cwire_O2    O2    GND  3f
-Cwire_OUT   OUT   GND  20f
 
 .ends pwm_cmp
