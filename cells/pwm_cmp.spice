@@ -13,37 +13,46 @@ XPB    IB    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=
 XPT    TAIL  IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XPL    O2    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Run boost while EN is high, 7 uA more tail and 1 uA more load. The copies
+* Run boost while EN is high, 14 uA more tail and 4 uA more load. The copies
 * sit in weak inversion, so the tail switch is wide to keep its drop to a few
 * millivolts. Each boost copy has its own switch, because a shared source
 * node lets O2 feed the tail through the two copies when EN is low.
-XPS    TS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-XPTB   TAIL  IB    TS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=28  l=2   nf=1 ad=8.12  as=8.12  pd=56.58 ps=56.58
-XPS2   LS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XPLB   O2    IB    LS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XPS    TS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
+XPTB   TAIL  IB    TS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=56  l=2   nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XPS2   LS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XPLB   O2    IB    LS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2   nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
 
-* Input pair in ABBA order with dummies, one instance a finger so that each
-* draws its own mismatch. The gates are kept small because their charge lands
-* on VC at every ramp reset, and the loop's integrator removes the larger
-* offset. The body is on VIN so that body effect lifts the tail at 0.3 V
-* input, which keeps the pair out of triode against the mirror's Vgs at ff.
+* Input pair in ABBAABBA order with dummies, one instance a finger so that
+* each draws its own mismatch, 32 um2 a side for an offset sigma near 4 mV.
+* The body is on VIN so that body effect lifts the tail at 0.3 V input, which
+* keeps the pair out of triode against the mirror's Vgs at ff.
 XDP0   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XP1A   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XP2A   D2    INN   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XP2B   D2    INN   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2A   D2    INNF  TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2B   D2    INNF  TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XP1B   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XDP5   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP1C   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2C   D2    INNF  TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP2D   D2    INNF  TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XP1D   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XDP9   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* D2 clamp near 1.3 V. Without it D2 rises to the tail while RAMP is above
-* VC, the INN fingers go into triode, and their channel charge kicks VC when
-* the ramp resets. Gate on GND and body on VIN keep it off near the trip.
+* VC filter, about 27 kOhm and 1.8 pF. The INN gates dump their channel charge
+* at every ramp reset; the capacitor takes it, and the resistor lets the
+* error amplifier return it over about 50 ns instead of as a step on VC.
+XRF    INN   INNF  GND         sky130_fd_pr__res_high_po    w=0.35 l=29.7
+XCF    INNF  GND               sky130_fd_pr__cap_mim_m3_1   w=30   l=30
+
+* D2 clamp near 1.6 V. Without it D2 rises to the tail while RAMP is above
+* VC, the INN fingers go into triode and carry more channel charge into the
+* reset. Gate on GND and body on VIN keep it off near the trip.
 XPK    GND   GND   D2    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* mirror load, 36 um2 for matching, Vgs near 1 V
+* mirror load, 36 um2 for matching, Vgs near 1.2 V
 XN1    D1    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=6   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
 XN2    D2    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=6   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
