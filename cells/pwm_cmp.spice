@@ -41,9 +41,9 @@ XP2D   D2    INNF  TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=
 XP1D   D1    INP   TAIL  VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XDP9   VIN   VIN   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* VC filter, about 27 kOhm and 1.8 pF. The INN gates dump their channel charge
-* at every ramp reset; the capacitor takes it, and the resistor lets the
-* error amplifier return it over about 50 ns instead of as a step on VC.
+* VC filter, about 27 kOhm and 1.8 pF. The INN gates dump their channel
+* charge at every ramp reset. The capacitor takes it, and the resistor lets
+* the error amplifier return it over about 50 ns instead of as a step on VC.
 XRF    INN   INNF  GND         sky130_fd_pr__res_high_po    w=0.35 l=29.7
 XCF    INNF  GND               sky130_fd_pr__cap_mim_m3_1   w=30   l=30
 
