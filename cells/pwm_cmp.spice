@@ -13,14 +13,14 @@ XPB    IB    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=
 XPT    TAIL  IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XPL    O2    IB    VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Run boost while EN is high, 14 uA more tail and 4 uA more load. The copies
+* Run boost while EN is high, 14 uA more tail and 1 uA more load. The copies
 * sit in weak inversion, so the tail switch is wide to keep its drop to a few
 * millivolts. Each boost copy has its own switch, because a shared source
 * node lets O2 feed the tail through the two copies when EN is low.
 XPS    TS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 XPTB   TAIL  IB    TS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=56  l=2   nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XPS2   LS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XPLB   O2    IB    LS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2   nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+XPS2   LS    ENL   VIN   VIN   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XPLB   O2    IB    LS    VIN   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------------------
 * First stage
@@ -60,8 +60,9 @@ XN2    D2    D1    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=6   nf=1 ad=
 * Second stage and output
 * ---------------------------------------------------------------------------
 
-* small gate to keep D2 light, trips near mid-swing of D2
-XN3    O2    D2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Small gate to keep D2 light. W/L 0.5 puts its trip near D1, so the first
+* stage's finite gain adds little offset.
+XN3    O2    D2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1   nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * inverter on VDD18, pfet three times wider against its low drive at 1.62 V
 XN5    OUT   O2    GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58

@@ -119,13 +119,12 @@ proc port_label {name x y layer} {
 set gap 0.8
 
 # Row A: bias and boost pfets in the VIN well, ring bottoms on y = 0; the
-# wide boost copies are split into fingers of 14 and 8 um
+# tail boost copy is split into four fingers of 14 um
 set x 0.0
 foreach {name w l} {
     xps    20  0.5  xptb_a 14  2    xptb_b 14  2    xptb_c 14  2
     xptb_d 14  2    xpt    4   2    xpb    4   2    xpl    4   2
-    xplb_a 8   2    xplb_b 8   2    xps2   4   0.5  xp8    0.5 1
-    xp7    0.5 1
+    xplb   4   2    xps2   2   0.5  xp8    0.5 1    xp7    0.5 1
 } {
     set half [expr {$l / 2.0 + 0.815}]
     device $name pfet $w $l [expr {$x + $half}] [expr {$w / 2.0 + 1.01}] {viagb 100}
@@ -146,7 +145,7 @@ device xpk pfet 2 0.5 [expr {$x + $gap + 1.065}] [expr {$y_b_bottom + 2.01}] {}
 set y_d_top -17.82
 set x 0.0
 foreach {name w l} {
-    xn1 6 6  xn2 6 6  xn3 1 1  xn5 0.5 0.5  xn8 2 0.5  xn7 2 0.5  xn6 1 0.5
+    xn1 6 6  xn2 6 6  xn3 0.5 1  xn5 0.5 0.5  xn8 2 0.5  xn7 2 0.5  xn6 1 0.5
 } {
     set half [expr {$l / 2.0 + 0.815}]
     device $name nfet $w $l [expr {$x + $half}] [expr {$y_d_top - $w / 2.0 - 0.965}] {viagt 100}
@@ -195,22 +194,22 @@ foreach side {-0.74 0.74} {
 track 0 [list [pin xps s s] [pin xpt s s] [pin xpb s s] [pin xpl s s] \
     [pin xps2 s s] [pin xp8 s s] [pin xp7 s s]]
 track -0.6 [list [pin xptb_a g s] [pin xptb_b g s] [pin xptb_c g s] [pin xptb_d g s] \
-    [pin xpt g s] [pin xpb d s] [pin xpb g s] [pin xpl g s] [pin xplb_a g s] [pin xplb_b g s]]
+    [pin xpt g s] [pin xpb d s] [pin xpb g s] [pin xpl g s] [pin xplb g s]]
 track -1.2 [list [pin xps g s] [pin xps2 g s] [pin xp8 g s] [pin xp7 d s]]
 track -1.8 [list [pin xps d s] [pin xptb_a s s] [pin xptb_b s s] [pin xptb_c s s] [pin xptb_d s s]]
-track -1.8 [list [pin xpl d s] [pin xplb_a d s] [pin xplb_b d s]]
+track -1.8 [list [pin xpl d s] [pin xplb d s]]
 track -1.8 [list [pin xp8 d s] [pin xp7 g s]]
 track -2.4 [list [pin xptb_a d s] [pin xptb_b d s] [pin xptb_c d s] [pin xptb_d d s] [pin xpt d s] \
     [pin xp1a s n] [pin xp2a s n] [pin xp2b s n] [pin xp1b s n] \
     [pin xp1c s n] [pin xp2c s n] [pin xp2d s n] [pin xp1d s n]]
-track -2.4 [list [pin xplb_a s s] [pin xplb_b s s] [pin xps2 d s]]
+track -2.4 [list [pin xplb s s] [pin xps2 d s]]
 track -3.0 [list [pin xp1a g n] [pin xp1b g n] [pin xp1c g n] [pin xp1d g n]]
 track $y_b_top [list [pin xdp0 d n] [pin xdp0 g n] [pin xdp0 s n] \
     [pin xdp9 d n] [pin xdp9 g n] [pin xdp9 s n]]
 
 # channel between rows B and D; INNF comes up from the filter on the left,
 # O2, ENL and ENH come down from row A on the right
-set o2_up  [lindex [pin xplb_a d s] 0]
+set o2_up  [lindex [pin xplb d s] 0]
 set enh_up [lindex [pin xp8 d s] 0]
 set enl_up [lindex [pin xp8 g s] 0]
 set o2_down [expr {([ring_x xn3 e] + [ring_x xn5 w]) / 2.0}]
