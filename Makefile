@@ -31,8 +31,10 @@ build/logic/ruby_ctrl.spice: build/logic/ruby_ctrl.json scripts/logic_spice.py
 # build/layout/CELL.gds; Magic runs from the project root.
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# The old GDS is removed first, so a script that stops early is not hidden.
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 

@@ -22,6 +22,8 @@ Vce         ce_src       0            {vdd18}
 Rce         ce_src       ce           1k
 Vhold       hold_src     0            0
 Rhold       hold_src     hold         1k
+Vmode       mode_src     0            0
+Rmode       mode_src     mode         1k
 
 Vref        vref_src     0            0.8
 Rref        vref_src     vref         5k
@@ -42,7 +44,7 @@ Ren         en_src       osc_en       1k
 Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok  bias
 Xosc        vin 0 vdd18 ib_osc vref osc_en clk                               osc
 Xramp       vin 0 vdd18 ib_ramp osc_en clk ramp vlo                          ramp
-Xamp        vin 0 ib_ea vref fb vc hold                                      error_amp
+Xamp        vin 0 vdd18 ib_ea vref fb vc hold vlo mode                      error_amp
 Xnetwork    vout fb vc 0                                                     loop_filter
 Xpwm        vin 0 vdd18 ib_pwm osc_en ramp vc pwm_off                        pwm_cmp
 Xmode       vin 0 vdd18 ib_mode vc vlo heavy                                 mode_cmp

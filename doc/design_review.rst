@@ -143,3 +143,95 @@ held, and both are now rows of the project's configuration.
      - ce_start drops CE for 200 us at 0.5 mA and raises it again with no
        preset after CE falls, MODE 0 and 1, every corner; project rows hold
        the longest on-time after CE (ce_start_max_on) and VOUT.
+
+3 Review of the first circuit
+=============================
+
+The first circuit's netlists and waveforms were reviewed against the revised
+plan. Each finding below was fixed at its cause, and the table names the run
+or project row that would catch it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every whole-circuit run started with the error amplifier's first
+       stage at a rail, so VC fell to ground for about 2 us. At ff, steady
+       at 5 mA then held one pulse and a start-up decay, and its 35 mV ripple
+       and 1.790 V were not steady-state figures.
+     - serious
+     - The settled start sets the first-stage output, BIAS_OK's hold-off
+       and VC from the load's duty estimate, and the load ramps in over 1 us
+       so the board's ESL sees no step. Windows open after the start.
+     - Project row steady_bursts (at least three bursts inside the steady
+       window at 5 mA, every corner).
+   * - C2
+     - VC wound down to 0.12 to 0.25 V after anything that lifted VOUT, and
+       the clamp to ground saturated the first stage, so VC overshot to
+       0.7 V when it opened.
+     - serious
+     - A VC floor from a replica of mode_cmp's unit fingers (4 to 2 in
+       automatic mode), acting through the integrator at INN. HOLD parks VC
+       on a fast copy of the same floor at stage1.
+     - Project rows floor_margin, release_vout_max, release_vout_min and
+       the ce_start rows.
+   * - C3
+     - The PWM comparator pulled VC down by 145 mV at each ramp reset.
+     - serious
+     - The pair is sized for the kick, and VC reaches it through an RC
+       filter inside pwm_cmp.
+     - Project row vc_kick (steady at 50 mA, every corner).
+   * - C4
+     - The mode threshold's mismatch sigma was 2.5 to 2.8 % of duty,
+       dominated by a one-unit valley copy.
+     - serious
+     - The valley copy is matched to the pedestal in units and drawn in
+       common centroid with it.
+     - Project row mode_threshold_3sigma (16 samples, every corner).
+   * - C5
+     - The loop crossed over at 3 to 19 kHz wherever the converter ran in
+       DCM, and the step at ss recovered in 92 us against 100 us.
+     - serious
+     - Network retuned as in C8.
+     - Rows step_undershoot and step_recovery; release bench rows.
+   * - C6
+     - A floor above the valley would stop forced PWM from skipping pulses
+       (13 mA pumped at 0.5 mA with MODE high).
+     - serious
+     - With MODE high the floor uses a 2 to 3 replica, about 47 mV below
+       VLO.
+     - Project rows forced_light_load (steady at 0.5 mA, MODE high) and
+       the ce_start rows with MODE 1.
+   * - C7
+     - A clamp at VC loses to the common-source nfet once the first stage
+       saturates.
+     - serious
+     - The floor sinks current from INN, so the first stage never
+       saturates against it, and HOLD acts at stage1.
+     - Release bench rows at every corner.
+   * - C8
+     - Lowering the double zero to lift the DCM crossover destroys the CCM
+       margin at ss.
+     - serious
+     - Zeros at 18 kHz, poles at 450 kHz and 1 MHz, R4 of 1 MOhm: DCM
+       crossover 8.8 to 10.5 kHz, CCM margin 54 to 60 deg by hand
+       calculation.
+     - ea_phase_margin; loop_phase_margin with the model (pending).
+   * - C9
+     - A floor offset of current into res_high_po moves against the trip
+       over corners.
+     - serious
+     - The offset is a ratio of mode_cmp's own unit fingers on a copy of
+       the same tail.
+     - Project row floor_margin (16 samples at every corner).
+   * - C10
+     - The CI budget was stated per run and already exceeded.
+     - minor
+     - Runs shortened after the settled start; run times recorded.
+     - The CI run's time, recorded with each change.
