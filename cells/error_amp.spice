@@ -112,7 +112,7 @@ XMPFFD2   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet
 
 * Mirror loads pass on only the A side's excess over the B side: below the
 * floor the excess flows into a diode, and above it the diode is off, so the
-* floor adds nothing to the loop.
+* floor adds nothing to the integrator.
 XMNFAB    auto_b      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNFAA    auto_a      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNFAX    auto_a      auto_a      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -120,17 +120,14 @@ XMNFFB    forced_b    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 
 XMNFFA    forced_a    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNFFX    forced_a    forced_a    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* In operation a weak copy of the excess sinks from INN, so the floor works
-* through the integrator like a small error at FB. It is slow, ignores the
-* comparators' kicks at VC, and keeps the first stage out of saturation.
-* Its gain times R4 stays near 0.5, which keeps this outer loop stable.
-XMNFAS    INN         auto_a      auto_run    GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNFAR    auto_run    hold_b      auto_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNFFS    INN         forced_a    forced_run  GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNFFR    forced_run  hold_b      forced_on   GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* In operation a copy of the excess sinks from stage1, which lifts VC. The
+* floor acts inside the amplifier because the common-source nfet can sink
+* milliamperes once the first stage saturates, more than any clamp at VC.
+* W = 2 keeps this local loop well damped.
+XMNFAS    stage1      auto_a      auto_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFFS    stage1      forced_a    forced_on   GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* During HOLD a strong copy of the automatic-mode excess sinks from stage1
-* instead, for a floor that acts within a microsecond. It parks VC at the
+* During HOLD a copy twice as strong takes the hold push. It parks VC at the
 * automatic floor in either mode, so forced PWM restarts near light-load
 * duty instead of below the valley.
 XMNFAH    stage1      auto_a      auto_hold   GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -140,11 +137,9 @@ XMNFAK    auto_hold   HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 
 XMNFAE    auto_on     mode_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMNFFE    forced_on   MODE        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* MODE and HOLD inverters on VDD18
+* MODE inverter on VDD18
 XMPMB     mode_b      MODE        VDD18       VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMNMB     mode_b      MODE        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPHB     hold_b      HOLD        VDD18       VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMNHB     hold_b      HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Hold
