@@ -66,8 +66,8 @@ proc nwell_ring {x1 y1 x2 y2} {
     sky130::mvnwell_draw
 }
 
-# The horizontal sides are widened because the HVI that Magic writes over a
-# plain ring tap is 0.54 um there, under the 0.6 um minimum.
+# Tap diffusion is added along the horizontal sides. Over a plain ring Magic
+# writes those sides' HVI 0.54 um wide, under the 0.6 um minimum.
 proc substrate_ring {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     sky130::mvsubconn_guard_draw
@@ -123,7 +123,6 @@ proc mos {name kind w l nf x y} {
     set mos($name,nf) $nf
     set mos($name,pitch) $pitch
     set mos($name,bottom) [expr {$y - $w / 2.0 - $offset}]
-    set mos($name,top) [expr {$y + $w / 2.0 - $offset}]
     set mos($name,gate) [expr {$y + $w / 2.0 + $pad + 0.23}]
     set first [expr {$x - ($nf - 1) * $pitch / 2.0 - ($l - 0.04) / 2.0}]
     set last [expr {$x + ($nf - 1) * $pitch / 2.0 + ($l - 0.04) / 2.0}]
@@ -141,11 +140,9 @@ proc sd {name k y} {
 }
 
 # gate via at height y, at least 0.2 um above the gate bar
-proc gate {name y {x ""}} {
+proc gate {name y} {
     global mos
-    if {$x eq ""} {
-        set x $mos($name,x)
-    }
+    set x $mos($name,x)
     set top $mos($name,gate)
     if {$y < $top + 0.2} {
         set y [expr {$top + 0.2}]
@@ -228,11 +225,11 @@ for {set row 0} {$row < 4} {incr row} {
 }
 
 # row-to-row verticals
-vwire metal1 -10.5 0.85 18.15
+vwire metal1 -10.5 0.85 21.5
 vwire metal1 -11.5 -14.75 19.505
 vwire metal1 -12.5 -10.75 11.75
 vwire metal1 -13.5 -0.75 16.55
-vwire metal1 151 -14.25 18.15
+vwire metal1 151 0.85 21.5
 vwire metal1 152 -8.75 15.75
 
 # ---------------------------------------------------------------------------
@@ -594,8 +591,6 @@ vwire metal1 206 -23.5 -23.2 0.5
 nwell_ring -16 -20 155 21.5
 well_tap -16 155 -4.0
 nwell_ring 158.5 10.5 176 18.5
-vwire metal1 -10.5 18.15 21.5
-vwire metal1 151 18.15 21.5
 hwire metal1 21.5 -16 176 0.3
 for {set x -15} {$x <= 154} {incr x 10} {
     tie $x 21.5
