@@ -8,13 +8,14 @@
 * Bias reference
 * ---------------------------------------------------------------------------
 
-* Every current ratio is built from one pfet unit of W/L 4/16 at 0.25 uA.
-* L = 16 puts the unit in strong inversion, where its mismatch is about half
-* that of a 4/8 unit in moderate inversion.
-XPref1     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPref2     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPref3     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPref4     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every current ratio is built from one pfet unit of W/L 4/8 at 0.25 uA.
+* Longer units would match better, but the switched ramp units' channel
+* charge kicks the mirror gate at wake, and at L = 16 the first ramp after
+* wake ran 19 % steep, which shortened every pseudo-PFM pulse.
+XPref1     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPref2     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPref3     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPref4     ref_mid       mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPrefc     mirror        IB            ref_mid       VIN           sky130_fd_pr__pfet_g5v0d10v5   w=32   l=2    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * IB is the foot of the self-biased cascode, where the bias block sinks 1 uA
@@ -43,26 +44,26 @@ XNstop     stop          shift_b       GND           GND           sky130_fd_pr_
 * ---------------------------------------------------------------------------
 
 * 5 uA in twenty units, cascoded for the ratio to the valley copy
-XPramp1    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp2    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp3    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp4    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp5    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp6    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp7    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp8    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp9    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp10   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp11   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp12   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp13   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp14   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp15   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp16   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp17   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp18   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp19   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPramp20   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp1    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp2    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp3    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp4    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp5    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp6    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp7    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp8    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp9    ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp10   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp11   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp12   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp13   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp14   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp15   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp16   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp17   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp18   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp19   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPramp20   ramp_mid      mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPramps    ramp_cas      stop          ramp_mid      VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPrampc    RAMP          IB            ramp_cas      VIN           sky130_fd_pr__pfet_g5v0d10v5   w=120  l=6    nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
 
@@ -113,10 +114,10 @@ XCpedestal pedestal      GND                                       sky130_fd_pr_
 
 * Four units into one resistor string, so that each string, unit and foot
 * finger carries the same current as in the pedestal
-XPvalley1  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPvalley2  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPvalley3  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPvalley4  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPvalley1  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPvalley2  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPvalley3  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPvalley4  valley_mid    mirror        VIN           VIN           sky130_fd_pr__pfet_g5v0d10v5   w=4    l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPvalleyc  VLO           IB            valley_mid    VIN           sky130_fd_pr__pfet_g5v0d10v5   w=24   l=6    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 XRvalleya  VLO           valley_a      GND                         sky130_fd_pr__res_high_po      w=0.35 l=76

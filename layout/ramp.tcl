@@ -164,7 +164,7 @@ load ramp
 # Mirror units
 # ---------------------------------------------------------------------------
 
-# Four rows of seven W/L 4/16 units with a dummy at each end. The valley
+# Four rows of seven W/L 4/8 units with a dummy at each end. The valley
 # copy (V) and the reference (F) sit symmetric about the array centre, so all
 # three groups share one centroid with the ramp units (R).
 set plan {
@@ -176,7 +176,7 @@ set plan {
 array set drain_track {F 0.3 R -0.5 V -1.3}
 array set unit_name {F XPref R XPramp V XPvalley}
 array set unit_count {F 0 R 0 V 0}
-set unit_pitch_x 17.6
+set unit_pitch_x 9.6
 set unit_pitch_y 5.6
 set dummies 0
 
@@ -191,11 +191,11 @@ for {set row 0} {$row < 4} {incr row} {
         } else {
             set name $unit_name($kind)[incr unit_count($kind)]
         }
-        mos $name pfet 4 16 1 $x $y
+        mos $name pfet 4 8 1 $x $y
         sd $name 1 [expr {$y + 1.1}]
         if {$kind eq "D"} {
             # gate tied to the source
-            rect metal1 [expr {$x + 7.9}] [expr {$y + 1.7}] [expr {$x + 8.26}] [expr {$y + 2.255}]
+            rect metal1 [expr {$x + 3.9}] [expr {$y + 1.7}] [expr {$x + 4.26}] [expr {$y + 2.255}]
             sd $name 0 [expr {$y + 1.1}]
         } else {
             gate $name [expr {$y + 2.455}]
@@ -204,23 +204,23 @@ for {set row 0} {$row < 4} {incr row} {
     }
 
     # row tracks
-    hwire metal2 [expr {$y + 2.455}] -11.7 123.5
-    hwire metal2 [expr {$y + 1.1}] -10.7 151.2
+    hwire metal2 [expr {$y + 2.455}] -11.7 [expr {$row == 3 ? 156.7 : 67.5}]
+    hwire metal2 [expr {$y + 1.1}] -10.7 83.2
     if {$row == 1 || $row == 2} {
-        hwire metal2 [expr {$y + 0.3}] -12.7 80.2
+        hwire metal2 [expr {$y + 0.3}] -12.7 44.2
     } else {
-        hwire metal2 [expr {$y - 1.3}] 26.8 152.2
+        hwire metal2 [expr {$y - 1.3}] 14.7 84.2
     }
-    hwire metal2 [expr {$y - 0.5}] -13.7 115.4
+    hwire metal2 [expr {$y - 0.5}] -13.7 [expr {$row == 0 ? 84.9 : 63.4}]
 
-    foreach {x net} {-10.5 VIN -11.5 mirror -13.5 R 151 VIN} {
+    foreach {x net} {-10.5 VIN -11.5 mirror -13.5 R 83 VIN} {
         set offset [dict get {VIN 1.1 mirror 2.455 R -0.5} $net]
         via1 $x [expr {$y + $offset}]
     }
     if {$row == 1 || $row == 2} {
         via1 -12.5 [expr {$y + 0.3}]
     } else {
-        via1 152 [expr {$y - 1.3}]
+        via1 84 [expr {$y - 1.3}]
     }
 }
 
@@ -229,8 +229,8 @@ vwire metal1 -10.5 0.85 21.5
 vwire metal1 -11.5 -14.75 19.505
 vwire metal1 -12.5 -10.75 11.75
 vwire metal1 -13.5 -0.75 16.55
-vwire metal1 151 0.85 21.5
-vwire metal1 152 -8.75 15.75
+vwire metal1 83 0.85 21.5
+vwire metal1 84 -8.75 15.75
 
 # ---------------------------------------------------------------------------
 # Cascodes and the stop switch
@@ -281,8 +281,8 @@ hwire metal2 -9.3 84.75 160.905
 # valley cascode: sources on valley_mid, drain on VLO
 sd XPvalleyc 0 -8.5
 sd XPvalleyc 2 -8.5
-hwire metal2 -8.5 88.46 152.2
-via1 152 -8.5
+hwire metal2 -8.5 83.8 101.54
+via1 84 -8.5
 via1 95 -17.0
 hwire metal2 -17.0 94.75 196.85
 
@@ -453,7 +453,6 @@ vwire metal3 153.5 -6.045 24.0
 vwire metal2 $lane(mirror) 23.2 [segment 1]
 hwire metal2 23.2 156.3 [expr {$lane(mirror) + 0.2}]
 vwire metal2 156.5 19.255 23.2
-hwire metal2 19.255 123.5 156.7
 vwire metal2 $lane(pedestal) 1.5 [expr {[segment 5] + 0.25}]
 vwire metal2 $lane(pedestal_foot) 0.5 [expr {[segment 8] + 0.25}]
 vwire metal2 $lane(valley_foot) -1.5 [segment 20]
@@ -588,11 +587,11 @@ vwire metal1 206 -23.5 -23.2 0.5
 # ---------------------------------------------------------------------------
 
 # VIN wells, strapped along their top sides
-nwell_ring -16 -20 155 21.5
-well_tap -16 155 -4.0
+nwell_ring -16 -20 106 21.5
+well_tap -16 106 -4.0
 nwell_ring 158.5 10.5 176 18.5
 hwire metal1 21.5 -16 176 0.3
-for {set x -15} {$x <= 154} {incr x 10} {
+for {set x -15} {$x <= 105} {incr x 10} {
     tie $x 21.5
 }
 vwire metal1 159.5 18.5 21.5 0.3
