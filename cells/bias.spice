@@ -40,12 +40,13 @@ XMMOC IB_MODE vcasn cmo GND sky130_fd_pr__nfet_g5v0d10v5 l=1 w=10 ad=2.9 as=2.9 
 
 * bias-good detector
 * Half a unit copy against a weak pull-up to VDD18 (about 0.1 uA), with a
-* 1 pF hold-off, so BIAS_OK rises a couple of us after the mirrors conduct and
-* the block diodes have settled.
+* 3.7 pF hold-off, so BIAS_OK rises about 10 us after CE. That covers the
+* ramp's VLO, which needs about 8 us to settle, because HOLD parks VC on a
+* floor taken from VLO. CE low resets the hold-off at once.
 XMOK  okn IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 l=2 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMOKP1 okn GND okm VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOKP2 okm GND VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCOK  okn GND sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCOK  okn GND sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 XMOKR okn CE VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOIP BIAS_OK okn VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOIN BIAS_OK okn GND GND sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -158,6 +158,20 @@ XMNHOLDS4 fold_n      bias_n      hold_on     GND  sky130_fd_pr__nfet_g5v0d10v5 
 XMNHOLDE  hold_on     HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------------------
+* Freeze while unbiased
+* ---------------------------------------------------------------------------
+
+* When CE cuts the bias the output's pull-up dies at once, while stage1 still
+* holds the common-source nfet on, so VC would fall to ground and drag the
+* network's charge with it. A unit copy into 2.4 MOhm marks the bias, and
+* without it stage1 is grounded, so VC keeps its value through CE low.
+XMPDET    biased      IB          VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XRDET     biased      GND         GND              sky130_fd_pr__res_high_po    w=0.35 l=2410
+XMPUB     unbiased    biased      VDD18       VDD18 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNUB     unbiased    biased      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFRZ    stage1      unbiased    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------------------
 * Wire estimates
 * ---------------------------------------------------------------------------
 

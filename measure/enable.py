@@ -25,19 +25,19 @@ def on_times(columns, vdd, vdd18):
 
 
 def output_excursion_pct(columns, vdd18, before):
-    """VOUT's highest and lowest excursions after CE falls, in % of its level before.
+    """VOUT's highest and lowest excursions after CE rises again, in % of its level then.
 
-    The level is the mean over the before interval that ends where CE first
-    falls. Returns (rise, drop), each positive when VOUT leaves the level in
-    that direction.
+    The level is the mean over the before interval that ends where CE last
+    rises, so the sag while the switch was held open is not counted. Returns
+    (rise, drop), each positive when VOUT leaves the level in that direction.
     """
     time = columns["time"]
-    falls = waveform.crossings(time, columns["v(ce)"], vdd18 / 2, -1)
-    if len(falls) == 0:
-        raise waveform.MeasureError("CE never falls")
-    fall = falls[0]
-    level = waveform.mean(time, columns["v(vout)"], fall - before, fall)
-    after = columns["v(vout)"][time >= fall]
+    rises = waveform.crossings(time, columns["v(ce)"], vdd18 / 2, +1)
+    if len(rises) == 0:
+        raise waveform.MeasureError("CE never rises")
+    release = rises[-1]
+    level = waveform.mean(time, columns["v(vout)"], release - before, release)
+    after = columns["v(vout)"][time >= release]
     rise = 100.0 * (float(after.max()) - level) / level
     drop = 100.0 * (level - float(after.min())) / level
     return rise, drop
@@ -46,7 +46,7 @@ def output_excursion_pct(columns, vdd18, before):
 def main(argv):
     parser = argparse.ArgumentParser(description="on-times after CE")
     parser.add_argument("--before-us", type=float, required=True,
-                        help="length of the averaging window before CE falls")
+                        help="length of the averaging window before CE rises")
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 

@@ -342,19 +342,20 @@ def test_output_excursion_both_ways(high, low):
     assert drop == pytest.approx(100 * low / 1.8, abs=0.01)
 
 
-def test_output_excursion_is_taken_from_the_level_before_ce():
+def test_output_excursion_is_taken_from_the_level_at_ce_rise():
     columns = enable_record([])
     time = columns["time"]
-    # 1.82 V before CE falls at 10 us, 1.80 V after: a 1.1 % drop and a
-    # negative rise
-    columns["v(vout)"] = np.where(time < 10e-6, 1.82, 1.80)
+    # 1.82 V until CE rises at 30 us, then 1.80 V: a 1.1 % drop and a
+    # negative rise. The dip while CE is low (10 to 30 us) is not counted.
+    columns["v(vout)"] = np.where(time < 30e-6, 1.82, 1.80)
+    columns["v(vout)"][(time > 12e-6) & (time < 20e-6)] = 1.70
     rise, drop = enable.output_excursion_pct(columns, VDD18, 5e-6)
     assert drop == pytest.approx(100 * 0.02 / 1.82, abs=0.01)
     assert rise == pytest.approx(-100 * 0.02 / 1.82, abs=0.01)
 
 
-def test_output_excursion_without_ce_fall_fails():
+def test_output_excursion_without_ce_rise_fails():
     columns = enable_record([])
-    columns["v(ce)"] = np.full_like(columns["time"], VDD18)
+    columns["v(ce)"] = np.zeros_like(columns["time"])
     with pytest.raises(waveform.MeasureError):
         enable.output_excursion_pct(columns, VDD18, 5e-6)
