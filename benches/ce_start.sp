@@ -12,7 +12,7 @@ ce_start: enable dropped and raised again at light load
 * circuit leaves.
 .param ce_low = {iload > 1m ? 20u : 200u}
 .param ce_rise = {30u + ce_low}
-.csparam run_end = {30u + ce_low + (iload > 1m ? 150u : 230u)}
+.csparam run_end = {30u + ce_low + (iload > 1m ? 120u : 160u)}
 VCE   ce_src 0 pwl(0 {vdd18} 30u {vdd18} 30.002u 0 {ce_rise} 0 {ce_rise + 2n} {vdd18})
 RCE   ce_src ce 1k
 VMODE mode_src 0 {mode*vdd18}

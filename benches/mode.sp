@@ -17,10 +17,10 @@ RCE   ce_src ce 1k
 VEN   en_src 0 pwl(0 0 8u 0 8.002u {vdd18})
 REN   en_src osc_en 1k
 
-* VC slowly up and down through the trip, 5 mV/us, from a low impedance
+* VC slowly up and down through the trip, 10 mV/us, from a low impedance
 * because the row is the comparator's static threshold; the PWM comparator's
 * kickback on the error amplifier's output is seen in the steady bench
-VVC   vc_src 0 pwl(0 0.32 10u 0.32 50u 0.52 90u 0.32)
+VVC   vc_src 0 pwl(0 0.32 10u 0.32 30u 0.52 50u 0.32)
 RVC   vc_src vc 100
 
 XBIAS vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
@@ -41,7 +41,7 @@ CCLK clk     0 25f
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(heavy) v(vc) v(vlo)
-tran 5n 90u 0 20n
+tran 5n 50u 0 20n
 wrdata wave.txt v(ramp) v(heavy) v(vc) v(vlo)
 .endc
 .end

@@ -17,12 +17,12 @@ ILOAD vout 0 pwl(0 0 1u 100m 60u 100m 61u 5m)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo)
-tran 5n 260u 0 20n
+tran 5n 450u 0 20n
 meas tran vout_pre_v avg v(vout) from=40u to=60u
-meas tran vout_max_v max v(vout) from=60u to=260u
-meas tran vout_min_v min v(vout) from=60u to=260u
-meas tran vc_min_v min v(xdut.vc) from=60u to=260u
-meas tran vlo_v avg v(xdut.vlo) from=60u to=260u
+meas tran vout_max_v max v(vout) from=60u to=450u
+meas tran vout_min_v min v(vout) from=60u to=450u
+meas tran vc_min_v min v(xdut.vc) from=60u to=450u
+meas tran vlo_v avg v(xdut.vlo) from=60u to=450u
 let vc_floor_mv = (vc_min_v - vlo_v)*1e3
 echo "vc_floor_mv = $&vc_floor_mv"
 wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo)

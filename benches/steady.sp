@@ -7,6 +7,10 @@ steady: whole converter at a constant load
 .param start_load = {iload}
 .include benches/converter.inc
 
+* Light loads need 150 us of window for three bursts at ff; running loads and
+* forced PWM settle within 50 us and repeat every cycle, so 80 us is enough.
+.csparam run_end = {iload < 20m && mode < 0.5 ? 200u : 130u}
+
 * pins and load
 VCE   ce_src 0 {vdd18}
 RCE   ce_src ce 1k
@@ -19,15 +23,15 @@ ILOAD vout 0 pwl(0 0 1u {iload})
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) i(VMREF)
-tran 5n 200u 0 20n
+tran 5n $&run_end 0 20n
 
 * figures over the settled window
-meas tran vout_v avg v(vout) from=50u to=200u
-meas tran vout_max max v(vout) from=50u to=200u
-meas tran vout_min min v(vout) from=50u to=200u
-meas tran vref_pin_a avg i(VMREF) from=50u to=200u
+meas tran vout_v avg v(vout) from=50u to=$&run_end
+meas tran vout_max max v(vout) from=50u to=$&run_end
+meas tran vout_min min v(vout) from=50u to=$&run_end
+meas tran vref_pin_a avg i(VMREF) from=50u to=$&run_end
 meas tran sw_peak_v max v(sw)
-meas tran vc_mean_v avg v(xdut.vc) from=50u to=200u
+meas tran vc_mean_v avg v(xdut.vc) from=50u to=$&run_end
 let ripple_mv = (vout_max - vout_min)*1e3
 let vref_pin_ua = abs(vref_pin_a)*1e6
 echo "ripple_mv = $&ripple_mv"

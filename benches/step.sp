@@ -17,9 +17,9 @@ ILOAD vout 0 pwl(0 0 1u 5m 60u 5m 61u 100m)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vc) v(xdut.osc_en)
-tran 5n 180u 0 20n
+tran 5n 150u 0 20n
 meas tran vout_pre_v avg v(vout) from=30u to=60u
-meas tran vout_end_v avg v(vout) from=160u to=180u
+meas tran vout_end_v avg v(vout) from=130u to=150u
 wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en)
 .endc
 .end

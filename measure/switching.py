@@ -95,14 +95,16 @@ def measure(columns, vdd18, start, end):
 def main(argv):
     parser = argparse.ArgumentParser(description="switching frequency and duty")
     parser.add_argument("--start-us", type=float, required=True)
-    parser.add_argument("--end-us", type=float, required=True)
+    parser.add_argument("--end-us", type=float,
+                        help="end of the window; the end of the record when left out")
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
     vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
     columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)", "v(vc)"])
-    figures = measure(columns, vdd18, args.start_us * 1e-6, args.end_us * 1e-6)
+    end = columns["time"][-1] if args.end_us is None else args.end_us * 1e-6
+    figures = measure(columns, vdd18, args.start_us * 1e-6, end)
     waveform.report(figures)
 
 
