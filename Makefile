@@ -9,7 +9,7 @@ CELLS    = $(HD)/spice/sky130_fd_sc_hd.spice
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   = signoff/ruby_burst.toml
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN    = $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN    = $(filter-out rings,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: all logic layout tt crossings test pytest signoff clean
 
@@ -32,10 +32,10 @@ build/logic/ruby_ctrl.spice: build/logic/ruby_ctrl.json scripts/logic_spice.py
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # The old GDS is removed first, so a script that stops early is not hidden.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rings.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 
 # Whole converter at the typical corner
@@ -46,7 +46,7 @@ tt: logic
 
 # Crossings of the ranges, outside sign-off
 # Each block's shortest bench and the whole converter at 5 and 150 mA run at
-# the corners of crossings/corners.toml. Rows with mismatch get one sample
+# the corners of crossings/corners.toml. Rows with mismatch get two samples
 # there. The logs are kept in build/crossings.
 CROSSINGS = ss_cold_5v5,ff_hot_2v7,sf_cold_5v5,fs_cold_5v5,ff_rc_high,ss_rc_low
 CROSSING_BENCHES = bias_check ea_loop floor osc_start cmp_delay mode gate_drv
@@ -55,10 +55,10 @@ DRAWN_BENCHES = pwm_cmp:pwm_delay mode_cmp:mode_trip ramp:ramp_swing
 crossings: logic layout
 	mkdir -p build/crossings
 	signoff sim crossings/ruby_burst.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	    --samples 1 -j 4 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	    --samples 2 -j 4 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 	for pair in $(DRAWN_BENCHES); do \
 	    signoff sim crossings/$${pair%%:*}.toml $${pair##*:} --corner $(CROSSINGS) \
-	        --samples 1 -j 4 --out build/crossings/$${pair%%:*}; \
+	        --samples 2 -j 4 --out build/crossings/$${pair%%:*}; \
 	done 2>&1 | tee build/crossings/drawn.log
 	signoff sim crossings/ruby_burst.toml steady --corner $(CROSSINGS) --at iload=5m,150m \
 	    -j 4 --out build/crossings/steady 2>&1 | tee build/crossings/steady.log

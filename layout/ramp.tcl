@@ -61,21 +61,7 @@ proc tie {x y} {
     square mcon $x $y 0.17
 }
 
-proc nwell_ring {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::mvnwell_draw
-}
-
-# Tap diffusion is added along the horizontal sides. Over a plain ring Magic
-# writes those sides' HVI 0.54 um wide, under the 0.6 um minimum.
-proc substrate_ring {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::mvsubconn_guard_draw
-    foreach y [list $y1 $y2] {
-        rect mvpsd $x1 [expr {$y + 0.085}] $x2 [expr {$y + 0.3}]
-        rect mvpsd $x1 [expr {$y - 0.3}] $x2 [expr {$y - 0.085}]
-    }
-}
+source layout/rings.tcl
 
 # n-tap line inside a well, joined to its ring at both ends
 proc well_tap {x1 x2 y} {
