@@ -222,11 +222,15 @@ Before the change the VLO sigma was 8.4 mV and the threshold 19.94 % with a sigm
 
 **Every deck ran twice.** Symptom: a 250 us steady run took 10 minutes and param measurements printed "failed". Cause: ngspice in batch mode runs the netlist's .tran and then the .control section's own run, and re-evaluates the measurements after the second run. Fix: decks that write waveforms run their transient from the .control section only, and derived figures are computed there.
 
-**Kickback on VC.** At each ramp reset the PWM comparator's input pair pulls VC down by 0.1 to 0.15 V for about 100 ns (steady at tt). The dip is seen by the mode comparator, and at 50 mA it sometimes ends a burst early, so the converter mixes PWM and pseudo-PFM near the mode threshold. The output stays inside the 3 % band. This is not fixed yet.
+**Kickback on VC (fixed).** At each ramp reset the PWM comparator's input pair pulled VC down by 0.1 to 0.15 V for about 100 ns, and at 50 mA the dip sometimes ended a burst early. The pair now reaches VC through an RC filter (section 2), and the deepest dip over the steady window is 1.3 to 17 mV at every load and corner (row vc_kick).
 
-**First cycle after CE.** Symptom: after CE rises, one switch pulse of 0.27 us at 3.6 V (ce_start, tt, MODE 0) comes 3.8 us after CE, although VC was held at ground until the reset was released. Cause: while VC is clamped the error amplifier's first stage saturates, so VC slews up to about 0.6 V for 0.3 us after the clamp opens. The pulse is bounded by the ramp, and the project row ce_start_max_on holds every on-time after CE to 1 us. This is not fixed yet.
+**First cycle and slow return after CE (fixed).** With VC clamped to ground during reset, the first stage saturated, VC slewed to about 0.6 V when the clamp opened, and at 0.5 mA VC then needed about 0.4 V of climb through the integrator. HOLD now parks VC near the automatic floor with the first stage at its operating point (section 1.2), and VC keeps its value while CE is low.
 
-**Slow return after CE.** Symptom: at 0.5 mA no further pulse follows within 500 us of CE, and VOUT drifts down at the load's 23 mV/ms (1.782 V at the end of the ce_start run at tt). Cause: VC restarts from ground and must climb about 0.4 V to the mode trip through the network's integrator, whose drive is the small error of a nearly settled output. The output stays inside the 3 % band in every ce_start run. A clamp to just below VLO, with the amplifier's first stage held at its operating point, would shorten this; it is not built yet.
+**VC dragged to ground at CE low.** Symptom: when CE fell, VC dropped to ground within 0.3 us, and at CE rise it spiked and the network's charge pushed FB 20 mV high for tens of microseconds (ce_start, tt, 5 mA, MODE 1: the first pulse came 79 us after CE, and VOUT fell 1.1 %). Cause: the bias cut kills the output's pfet pull-up at once, while stage1 keeps the common-source nfet on. Fix: a bias detector grounds stage1 while the bias is absent (section 1.2).
+
+**Hold released before VLO settled.** Symptom: HOLD fell 3.6 us after CE, while VLO, which needs the ramp's bias and charges the 10 pF pedestal through the valley copy, was still at 0.1 to 0.25 V. The floor, taken from VLO, parked VC too low. Fix: BIAS_OK's hold-off is 3.7 pF, reset by CE, and releases about 10 us after CE at every corner (bias_check).
+
+**False clock pulses at 150 mA.** In the first full run of this circuit, steady at 150 mA and tt held one early CLK pulse at 112.5 us, with the switch on, which gave one cycle of about 70 % duty. A 130 us rerun with the same 20 ns step limit and one with a 10 ns limit showed none. The cause is not settled; the run length was cut to 130 us for running loads, and the vc_kick and ripple rows would show such a pulse.
 
 ## 6 Drawn core
 
