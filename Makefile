@@ -2,6 +2,8 @@
 # Makefile  builds the logic netlist and runs the benches
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+SHELL    = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 HD       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  = $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -60,7 +62,7 @@ crossings: logic layout
 	    signoff sim crossings/$${pair%%:*}.toml $${pair##*:} --corner $(CROSSINGS) \
 	        --samples 2 -j 4 --out build/crossings/$${pair%%:*}; \
 	done 2>&1 | tee build/crossings/drawn.log
-	signoff sim crossings/ruby_burst.toml steady --corner $(CROSSINGS) --at iload=5m,150m \
+	signoff sim crossings/ruby_burst.toml steady --corner $(CROSSINGS) --at iload=5m,150m --at mode=0 \
 	    -j 4 --out build/crossings/steady 2>&1 | tee build/crossings/steady.log
 
 # Tests and sign-off
