@@ -177,15 +177,15 @@ or project row that would catch it again.
        0.7 V when it opened.
      - serious
      - A VC floor from a replica of mode_cmp's unit fingers (4 to 2 in
-       automatic mode), acting through the integrator at INN. HOLD parks VC
-       on a fast copy of the same floor at stage1.
+       automatic mode), acting on stage1. HOLD parks VC on a stronger copy
+       of the same floor, and VC keeps its value while CE is low.
      - Project rows floor_margin, release_vout_max, release_vout_min and
        the ce_start rows.
    * - C3
      - The PWM comparator pulled VC down by 145 mV at each ramp reset.
      - serious
-     - The pair is sized for the kick, and VC reaches it through an RC
-       filter inside pwm_cmp.
+     - VC reaches the pair through an RC filter inside pwm_cmp, which takes
+       the gate charge, and a clamp keeps the INN fingers out of triode.
      - Project row vc_kick (steady at 50 mA, every corner).
    * - C4
      - The mode threshold's mismatch sigma was 2.5 to 2.8 % of duty,
@@ -199,7 +199,8 @@ or project row that would catch it again.
        DCM, and the step at ss recovered in 92 us against 100 us.
      - serious
      - Network retuned as in C8.
-     - Rows step_undershoot and step_recovery; release bench rows.
+     - Rows step_undershoot and step_recovery; release bench rows (the
+       maximum at ss is still missed and listed as pending).
    * - C6
      - A floor above the valley would stop forced PWM from skipping pulses
        (13 mA pumped at 0.5 mA with MODE high).
@@ -212,8 +213,8 @@ or project row that would catch it again.
      - A clamp at VC loses to the common-source nfet once the first stage
        saturates.
      - serious
-     - The floor sinks current from INN, so the first stage never
-       saturates against it, and HOLD acts at stage1.
+     - The floor sinks current from stage1, inside the amplifier, so it
+       turns the common-source nfet off instead of fighting it.
      - Release bench rows at every corner.
    * - C8
      - Lowering the double zero to lift the DCM crossover destroys the CCM
@@ -235,3 +236,22 @@ or project row that would catch it again.
      - minor
      - Runs shortened after the settled start; run times recorded.
      - The CI run's time, recorded with each change.
+   * - S1
+     - The kit's standard-cell netlists carry no junction areas, so the
+       logic's transistors had none in every whole-circuit run.
+     - minor
+     - scripts/logic_spice.py adds ad, as, pd and ps from each width and one
+       contacted diffusion length (0.29 um).
+     - tests/test_logic_spice.py.
+   * - S2
+     - ce_start's rows said 1 ms where the deck held CE low for 200 us.
+     - minor
+     - The rows say what the deck does: 200 us at 0.5 mA and 20 us at 5 mA.
+     - ce_start rows.
+   * - S3
+     - An old note had the ramp's valley 185 mV from VLO at ss with VIN
+       5.5 V.
+     - minor
+     - Settled: 2.0 mV with the L = 6 um cascodes and the matched valley
+       copy.
+     - The ss_cold_5v5 crossing of `make crossings`.

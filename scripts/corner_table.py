@@ -38,7 +38,7 @@ def main(argv=None):
     figures = {}
     with open(args.values) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             if record["value"] == "":
                 continue
             key = (record["row"], corner)

@@ -16,30 +16,43 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below gives each row's worst figure at each corner, all from the schematic, with every analog block as transistors and the synthesised logic as the kit's cell netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V); mode_threshold_mismatch is the worst of 16 mismatch samples at each corner. The figures come from the `signoff run` that .ci/run made on a clean clone of commit a30279f, and the table was generated from its spec/values.csv by scripts/corner_table.py. Rows from vref_pin_current down are the project's own. No block is drawn yet, so no figure comes from an extracted layout, and the rows of the model, the logic bench and the flow are open (signoff/pending).
+The table below gives each row's worst figure at each corner, with every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit b10d55c, and the table was generated from its spec/values.csv by scripts/corner_table.py. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations. The rows of the model, the logic bench and the flow are open (signoff/pending), and so are release_vout_max (1.863 V at ss), ce_start_max_on and ce_start_vout_drop, which are missed.
 
 | Row | Limit | Unit | tt | ss | ff |
 |---|---|---|---|---|---|
 | vout_tt | 1.746 to 1.854 | V | 1.8 |  |  |
-| vout | 1.746 to 1.854 | V | 1.802 | 1.796 | 1.79 |
-| pwm_freq | 510 to 690 | kHz | 589.9 | 530.2 | 673 |
-| pfm_ripple | at most 40 | mV | 4.992 | 11.14 | 34.97 |
-| pfm_ripple_tt | at most 40 | mV | 4.992 |  |  |
-| step_undershoot | at most 150 | mV | 50.14 | 99.09 | 80.65 |
-| step_recovery | at most 100 | us | 0 | 91.64 | 40.12 |
-| idle_current | at most 30 | uA | 13.83 |  |  |
-| mode_threshold | 10 to 30 | % | 18.93 | 17.26 | 22.52 |
-| mode_threshold_mismatch | 10 to 30 | % | 14.44 | 12.14 | 26.09 |
-| ea_phase_margin | at least 45 | deg | 92.91 | 102.2 | 86.39 |
-| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.385 |
-| vref_pin_current | at most 0.4 | uA | 5.897e-05 | 8.8e-05 | 4.467e-05 |
+| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 |
+| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 |
+| pfm_ripple | at most 40 | mV | 3.705 | 10.71 | 9.771 |
+| pfm_ripple_tt | at most 40 | mV | 3.705 |  |  |
+| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 |
+| step_recovery | at most 100 | us | 0 | 49.71 | 0 |
+| idle_current | at most 30 | uA | 17.26 |  |  |
+| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 |
+| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 |
+| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 |
+| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 |
+| vref_pin_current | at most 0.4 | uA | 0.0001295 | 0.0001707 | 0.0001902 |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  |
-| ce_start_max_on | at most 1.0 | us | 0.2704 | 0.3271 | 0 |
-| ce_start_vout_max | at most 1.854 | V | 1.812 | 1.799 | 1.832 |
-| ce_start_vout_min | at least 1.746 | V | 1.782 | 1.78 | 1.801 |
+| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 |
+| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 |
+| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 |
+| steady_bursts | at least 3 |  | 12 | 5 | 6 |
+| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 |
+| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 |
+| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 |
+| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 |
+| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 |
+| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 |
+| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 |
+| pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 |
+| pwm_kick | at most 20 | mV | 3.825 | 2.963 | 5.139 |
+| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  |
+| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 |
+| ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 |
 
-The ce_start rows come from CE held low for 200 us at 0.5 mA and raised again, with MODE at 0 and 1; an on-time of 0 means that no switch pulse was needed within the 500 us that follow.
+The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1. Their VOUT figures are taken against the output's level just before CE rises.
 
 ## 3 Using the repository
 

@@ -65,24 +65,24 @@ The two subcircuits have the following ports.
 
 ### 1.4 Results
 
-The figures below come from the schematic (benches ea_loop and ea_swing). ea_loop breaks the amplifier's own loop at the INN gate with voltage and current injection (Tian's method), with VOUT held by a slow bench servo that puts VC at 0.6 V. VC carries 0.2 pF for both comparator inputs until their cells exist.
+ea_loop breaks the amplifier's own loop at the INN gate with voltage and current injection (Tian's method), with VOUT held by a slow bench servo that puts VC at 0.6 V, and VC loaded by both comparators. ea_swing measures the supply, the gain near the floor (VC 0.45 V) and at 1.1 V, HOLD from VC 1.1 V with VLO at 0.3 V, and the output range with the loop opened. The figures below come from the schematic; ea_loop from the clean-clone run of commit b10d55c and ea_swing from a `signoff sim` run of the same tree.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ea_loop.pm_deg | 101.0 | 108.9 | 94.4 |
-| ea_loop.gain_db | 119.4 | 122.5 | 108.4 |
-| ea_loop.ugb_mhz | 4.22 | 4.02 | 4.63 |
-| ea_loop.loop_ugf_khz | 533 | 509 | 591 |
-| ea_swing.ivin_ua | 7.12 | 6.75 | 8.00 |
-| ea_swing.gain_low_db (VC 0.2 V) | 106.2 | 110.0 | 96.2 |
-| ea_swing.gain_high_db (VC 1.1 V) | 123.5 | 126.2 | 113.0 |
-| ea_swing.clamp_ns (VC 1.1 V to 0.1 V) | 13 | 20 | 12 |
-| ea_swing.vc_hold_v | 0.014 | 0.016 | 0.015 |
-| ea_swing.ivin_open_ua (IB open) | 0.00005 | 0.00003 | 0.0001 |
+| ea_loop.pm_deg | 54.6 | 59.1 | 50.5 |
+| ea_loop.gain_db | 118.6 | 122.4 | 98.9 |
+| ea_loop.ugb_mhz | 3.24 | 3.15 | 3.49 |
+| ea_loop.loop_ugf_khz | 345 | 305 | 404 |
+| ea_swing.ivin_ua | 10.5 | 9.8 | 11.8 |
+| ea_swing.gain_low_db (VC 0.45 V) | 111.5 | 120.0 | 81.8 |
+| ea_swing.gain_high_db (VC 1.1 V) | 123.4 | 126.2 | 112.9 |
+| ea_swing.hold_ns (VC 1.1 V to 0.45 V) | 227 | 261 | 185 |
+| ea_swing.hold_mv (VC above VLO, held) | 108 | 84 | 125 |
+| ea_swing.vc_min_v (loop open, floor) | 0.320 | 0.320 | 0.323 |
 
-The supply current includes the 1 uA reference and the 0.1 uA that the bench's 20 MOhm source resistance adds. In 16 mismatch samples at tt, pm_deg spans 97.4 to 104.1 deg, ugb_mhz 3.98 to 4.44 and the settled VOUT 1.793 to 1.818 V (sigma 6.1 mV). Each bench takes under 2.5 s of CPU at tt.
+The supply current includes the 1 uA reference, the two floor tails and the 1 uA bias detector. With IB open and HOLD high, VC floats towards VIN (3.5 V at tt), because the detector grounds stage1 and no pull-down is left. HOLD pulls it back in about 0.25 us once the bias returns.
 
-The ea_loop bench was also run once outside the configuration at the crossings of the ranges. The lowest unity-gain bandwidth is 3.19 MHz (ss, 2.7 V, 85 C, RC high) and the lowest phase margin 87.5 deg (ff, 2.7 V, 85 C, RC low).
+The floor bench holds VOUT 30 mV high for 30 us, then walks it 40 mV low, with the bias block, the stopped ramp, both comparators and the amplifier in its network. It prints the floor (VC less VLO at VOUT + 30 mV), the mode trip (VC less VLO as HEAVY rises) and their difference. Over 16 samples at each corner the difference is 40.8 to 74.7 mV (clean-clone run), and the floor there is 54 to 77 mV above VLO.
 
 ### 1.5 Failures met and fixed
 
@@ -97,6 +97,12 @@ The ea_loop bench was also run once outside the configuration at the crossings o
 **Mirror headroom.** At 2.7 V and -20 C the pfet mirror had 0.26 V across it against a saturation voltage of 0.24 V. The cascode bias diode went from l=8 to l=20, which gives 0.47 V.
 
 **Converter margin.** The first network sizing (zeros 15 kHz, poles 250 kHz) gave 31 deg at the high RC corner in the hand calculation of section 1.1. The zeros moved to 12 kHz and the poles to 400 kHz.
+
+**Floor overshoot on the comparator's kick.** Symptom: with the floor first drawn at stage1, steady at 5 mA and ff ran one burst every cycle for 30 us and pumped VOUT to 1.84 V. Cause: the PWM comparator's 0.2 V kick at each reset dropped VC below the floor for 30 ns, the floor pulled stage1 to ground, and VC overshot the trip by 0.15 V on recovery. Fix: the kick is filtered inside pwm_cmp (under 6 mV now), which leaves the floor 40 mV or more below any dip.
+
+**Floor at INN too slow.** Symptom: a floor that sank current from INN, so that it worked through the integrator and ignored fast dips, let VC climb at only 3 to 4 mV/us after HOLD (ce_start, tt, 5 mA), and VOUT fell 1.0 % before the first burst. Cause: that floor's gain times R4 had to stay under 1 for its own loop to be stable, which caps its current near 30 nA. Fix: the floor went back to stage1, where a W = 2 copy settles cleanly once the kick is filtered.
+
+**Amplifier margin with the input pole at 1 MHz.** Symptom: ea_loop gave 37 to 43 deg with R3 = 18 kOhm. Cause: the amplifier's own loop closes through R3 and C3, and with R3C3 at 1 MHz its crossover near 330 kHz fell where the input branch still lags by 70 deg or more. Fix: R3 = 40 kOhm, a pole at 450 kHz, which gives 50 to 59 deg.
 
 ## 2 Comparators (pwm_cmp, mode_cmp)
 
@@ -257,3 +263,85 @@ The layouts are shown in doc/plots (pwm_cmp_layout.png, mode_cmp_layout.png, ram
 **Latch-up rule in the mirror well.** Symptom: Magic reported LU.3 in the middle of the ramp's unit array. Cause: the array's centre lay more than 15 um from the well ring. Fix: an n-tap line between the unit array and the cascode row.
 
 **Stale GDS.** Symptom: a layout script that stopped on an error still left `make build/layout/CELL.gds` successful. Cause: the rule only tested that the GDS existed. Fix: the rule removes the old GDS first.
+
+## 7 Review repairs
+
+The first circuit's review found the faults C1 to C10 of section 3 of the design review table. Each was fixed at its cause. The figures below compare the first circuit's clean-clone run (commit a30279f, all schematic) with this issue's (commit b10d55c, comparators and ramp extracted).
+
+| Repair | Figure | Before | After |
+|---|---|---|---|
+| settled start | steady at 5 mA, ff: bursts in the window, ripple, VOUT | 1, 35.0 mV, 1.790 V | 6, 9.8 mV, 1.797 V |
+| settled start | step at ff: undershoot | 80.7 mV | 12.4 mV |
+| VC floor | release 100 to 5 mA at tt: VOUT maximum | 1.861 V (review run) | 1.840 V |
+| VC floor | release at tt, ss, ff: lowest VC less VLO | VC to 0.12 V | 62, 50, 45 mV |
+| VC floor | trip less floor, 48 samples | no floor | 40.8 mV lowest |
+| hold | first on-time after CE, 0.5 mA, MODE 0, tt | 0.27 us, VC from ground | 0.53 us, VC parked near the floor |
+| kick | VC dip at a ramp reset, 50 mA, tt | 145 mV | 1.5 mV |
+| valley copy | mode threshold sigma, tt | 2.5 to 2.8 % | 1.3 % |
+| valley copy | mean less three sigma, ss | 9.4 % | 12.4 % |
+| loop | step at ss: undershoot, recovery | 99 mV, 92 us | 64 mV, 50 us |
+| loop | DCM crossover at 2.7 V and 100 mA, hand estimate | 5.9 kHz | 9.5 kHz |
+| run time | CI wall time on 8 cores | 19 min | 22 min, with three more configurations |
+
+At 5 mA the converter now bursts one cycle about every 12.5 us at tt, VC sits at the trip and moves by under 10 mV at a burst, and SW rings for a few microseconds after each pulse. At 50 mA it runs continuously at 590 kHz with about 30 % duty, and the mixed PWM and pseudo-PFM that the kick caused is gone.
+
+Three rows of this issue are still missed and listed in signoff/pending with their attempts. The release maximum at ss (1.863 V) needs VC to cross from 72 % duty to the trip, and the integrator that sets that speed also sets the CCM margin (section 1.1). A C1 of 5.3 pF met the row (1.851 V) but brought the CCM margin estimate to 43 deg at RC low. The first pulse after CE reaches 0.53 to 0.56 us, because HOLD parks VC close to the trip and the first cycle after release runs at that duty. With MODE high at ff the output falls 1.53 % before the first pulse, because after HOLD VC drops onto the forced-PWM floor, below the valley, and climbs back through the integrator.
+
+## 8 Crossings
+
+`make crossings` runs each block's shortest bench and the whole converter at 5 mA and 150 mA at the crossings of the specification's ranges, which crossings/corners.toml adds to each configuration. It was run once on the working tree of this issue (pwm_cmp, mode_cmp and ramp extracted, the other blocks as schematics), with two mismatch samples for the rows that have samples. The command printed the figures below; nothing missed a row. The steady runs of that pass also ran every crossing with MODE high, because the configuration holds a MODE-high row, and those runs were stopped after ten of twelve had finished. The make target now passes `--at mode=0`.
+
+The crossings are listed below.
+
+| Name | Process | VIN | Temperature | VDD18 | Resistors and capacitors |
+|---|---|---|---|---|---|
+| ss_cold_5v5 | ss | 5.5 V | -20 C | 1.62 V | high |
+| ff_hot_2v7 | ff | 2.7 V | 85 C | 1.98 V | low |
+| sf_cold_5v5 | sf | 5.5 V | -20 C | 1.62 V | typical |
+| fs_cold_5v5 | fs | 5.5 V | -20 C | 1.62 V | typical |
+| ff_rc_high | ff | 2.7 V | 85 C | 1.98 V | high |
+| ss_rc_low | ss | 5.5 V | -20 C | 1.62 V | low |
+
+The block figures at the crossings are listed below (shifter delays at VIN 5.5 V in every case, as their rows set it).
+
+| Figure | ss_cold_5v5 | ff_hot_2v7 | sf_cold_5v5 | fs_cold_5v5 | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| mode.threshold_pct, falling and rising (%) | 16.6, 18.4 | 18.7, 21.3 | 15.8, 18.8 | 15.8, 17.9 | 19.0, 20.7 | 16.2, 18.9 |
+| ea_loop.pm_deg | 62.8 | 47.6 | 60.0 | 59.7 | 56.6 | 53.5 |
+| ea_loop.ugb_mhz | 3.69 | 3.06 | 4.11 | 4.08 | 2.49 | 4.42 |
+| osc_start.first_pulse_us | 1.72 | 1.43 | 1.53 | 1.53 | 1.76 | 1.38 |
+| gate_drv.on_delay_ns | 4.28 | 3.32 | 3.74 | 3.76 | 3.32 | 4.28 |
+| pwm_delay.delay_ns (extracted) | 20.7 | 23.7 | 19.4 | 21.0 | 23.5 | 21.1 |
+| ramp_swing.peak_v (extracted) | 0.853 | 0.943 | 0.892 | 0.887 | 0.903 | 0.907 |
+| floor.margin_mv, lowest sample | 49.9 | | 47.5 | | | 49.1 |
+
+The mode_trip bench of the extracted mode_cmp gave 18.8 to 19.4 % over every crossing and sample. The whole converter in automatic mode gave the figures below (steady bench).
+
+| Crossing | VOUT at 5 mA (V) | Ripple at 5 mA (mV) | Bursts at 5 mA | VOUT at 150 mA (V) | fsw at 150 mA (kHz) |
+|---|---|---|---|---|---|
+| ss_cold_5v5 | 1.7977 | 9.8 | 5 | 1.7982 | 533.1 |
+| ff_hot_2v7 | 1.7998 | 3.2 | 10 | 1.7997 | 673.9 |
+| sf_cold_5v5 | 1.7983 | 6.3 | 6 | 1.7984 | 594.8 |
+| fs_cold_5v5 | 1.7976 | 6.4 | 6 | 1.7975 | 592.3 |
+| ff_rc_high | 1.7964 | 19.4 | 9 | 1.7975 | 537.3 |
+| ss_rc_low | 1.7980 | 16.6 | 4 | 1.7980 | 668.5 |
+
+The lowest unity-gain bandwidth, 2.49 MHz at ff_rc_high, is under the plan's 3 MHz, but the amplifier's loop keeps 56.6 deg there. The 150 mA runs at 5.5 V sit in pseudo-PFM, as section 3 of the plan expects (ss_cold_5v5 shows three bursts).
+
+## 9 Run times
+
+Each bench's run time in the clean-clone run of commit b10d55c is listed below (one ngspice thread a run, eight runs at once on 8 cores). The whole of .ci/run took 22 min 18 s of wall time and 151 CPU-minutes.
+
+| Bench | Runs | Longest run | CPU in all |
+|---|---|---|---|
+| steady (5 mA and 0.5 mA with MODE high 200 or 130 us, 50 and 150 mA 130 us) | 12 | 383 s | 2970 s |
+| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 402 s | 2710 s |
+| mode (50 us) | 51 | 34 s | 1163 s |
+| release (450 us) | 3 | 363 s | 926 s |
+| step (150 us) | 3 | 277 s | 754 s |
+| floor (100 us) | 48 | 6 s | 186 s |
+| idle (400 us) | 1 | 133 s | 133 s |
+| osc_start | 3 | 14 s | 39 s |
+| ea_loop, gate_drv | 4 | 1 s | 4 s |
+
+The three drawn blocks' configurations take under a minute each, with their DRC, LVS and extraction. Runs with MODE high are the slowest per microsecond, because the oscillator never stops.
