@@ -283,7 +283,7 @@ The first circuit's review found the faults C1 to C10 of section 3 of the design
 | loop | DCM crossover at 2.7 V and 100 mA, hand estimate | 5.9 kHz | 9.5 kHz |
 | run time | CI wall time on 8 cores | 19 min | 22 min, with three more configurations |
 
-At 5 mA the converter now bursts one cycle about every 12.5 us at tt, VC sits at the trip and moves by under 10 mV at a burst, and SW rings for a few microseconds after each pulse. At 50 mA it runs continuously at 590 kHz with about 30 % duty, and the mixed PWM and pseudo-PFM that the kick caused is gone.
+At 5 mA the converter now bursts one cycle about every 12.5 us at tt, VC sits at the trip and moves by under 10 mV at a burst, and SW rings for a few microseconds after each pulse. At 50 mA it runs continuously at 590 kHz with about 30 % duty, and the mixed PWM and pseudo-PFM that the kick caused is gone. The compensator's gain at 600 kHz rose from 4.0 to 5.6, and the mode comparator shows no chatter for it: at 5 mA each burst is one OSC_EN pulse in the tt waveform, and at 50 mA OSC_EN stays high through the window at tt and ss (at ff, 5.5 V and 50 mA are pseudo-PFM by design).
 
 Three rows of this issue are still missed and listed in signoff/pending with their attempts. The release maximum at ss (1.863 V) needs VC to cross from 72 % duty to the trip, and the integrator that sets that speed also sets the CCM margin (section 1.1). A C1 of 5.3 pF met the row (1.851 V) but brought the CCM margin estimate to 43 deg at RC low. The first pulse after CE reaches 0.53 to 0.56 us, because HOLD parks VC close to the trip and the first cycle after release runs at that duty. With MODE high at ff the output falls 1.53 % before the first pulse, because after HOLD VC drops onto the forced-PWM floor, below the valley, and climbs back through the integrator.
 
