@@ -69,7 +69,14 @@ XPrampc    RAMP          IB            ramp_cas      VIN           sky130_fd_pr_
 
 * 12.1 pF in eight units. Magic's extraction adds about 0.5 pF of plate
 * overlap in parallel, and the 12.6 pF total gives 0.6 V in 1.6 us at 4.8 uA.
-XCramp     RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3 m=8
+XCramp1    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp2    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp3    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp4    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp5    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp6    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp7    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
+XCramp8    RAMP          pedestal                                  sky130_fd_pr__cap_mim_m3_1     w=27.3 l=27.3
 
 * wide reset switch settles the capacitor within a few ns at VDD18 drive
 XNreset    RAMP          CLK           pedestal      GND           sky130_fd_pr__nfet_g5v0d10v5   w=25   l=0.5  nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
@@ -106,7 +113,12 @@ XNfoot4    pedestal_foot OSC_EN        GND           GND           sky130_fd_pr_
 XNfoot5    pedestal_foot OSC_EN        GND           GND           sky130_fd_pr__nfet_g5v0d10v5   w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 10 pF takes the load's charge at each reset
-XCpedestal pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5 m=6
+XCpedestal1 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
+XCpedestal2 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
+XCpedestal3 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
+XCpedestal4 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
+XCpedestal5 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
+XCpedestal6 pedestal      GND                                       sky130_fd_pr__cap_mim_m3_1     w=28.5 l=28.5
 
 * ---------------------------------------------------------------------------
 * Valley copy
