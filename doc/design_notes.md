@@ -38,7 +38,7 @@ With 3.0 MHz of gain-bandwidth and 200 ns of delay the lowest CCM margin is 48 d
 
 In automatic mode VC has a floor a little below the mode trip. A replica of mode_cmp's pair compares VC with VLO: four unit fingers (w=1.5 l=6) on VC against two on VLO, on a 1 uA tail copied like mode_cmp's, balance at about 0.69 of the 6 to 2 trip. Both move with the unit fingers' Vov, so the floor follows the trip over corners. With MODE high a second replica, two fingers on VC against three on VLO, balances about 47 mV below VLO, so forced PWM can still skip pulses at light load.
 
-Each replica's A side feeds a mirror load whose excess current, above the B side's, flows into a diode. A copy of that diode's current sinks from stage1, which turns the common-source nfet off and lets VC rise. Above the floor the diode carries nothing, so the floor adds no current to the integrator. The floor acts on stage1, inside the amplifier, because the common-source nfet can sink milliamperes once the first stage saturates, far more than a clamp at VC could take. The copy is W = 2, and the local loop settles with one small overshoot at every corner (floor bench). W = 4 rang and W = 8 oscillated.
+Each replica's A side feeds a mirror load whose excess current, above the B side's, flows into a diode. A copy of that diode's current sinks from stage1, which turns the common-source nfet off and lets VC rise. Above the floor the diode carries nothing, so the floor adds no current to the integrator. The floor acts on stage1, inside the amplifier, because the common-source nfet can sink milliamperes once the first stage saturates, far more than a clamp at VC could take. The copy is W = 2, and the local loop settles within about half a microsecond with one or two small rings at tt, ss and ff (floor bench, first mismatch sample of the clean-clone run). W = 4 rang longer and W = 8 oscillated (floor bench, tt).
 
 HOLD adds 2 uA of sink on the INN side of the folded cascode, more than the first stage's output range, so stage1 rises and VC falls fast. A copy twice as strong as the floor's then takes that 2 uA at stage1, from the automatic replica in either mode, so VC is parked 50 to 125 mV above VLO (ea_swing, VLO 0.3 V) with both stages at their operating points. When HOLD falls the push and the strong copy vanish together. When CE cuts the bias, the output's pull-up dies at once while stage1 still holds the common-source nfet on, so a detector (a unit pfet copy into 2.4 MOhm) grounds stage1 while the bias is absent and VC keeps most of its value through CE low.
 
