@@ -65,6 +65,13 @@ crossings: logic layout
 	signoff sim crossings/ruby_burst.toml steady --corner $(CROSSINGS) --at iload=5m,150m --at mode=0 \
 	    -j 4 --out build/crossings/steady 2>&1 | tee build/crossings/steady.log
 
+# Logic testbenches
+# The self-checking testbench and the reset test run in Icarus, outside
+# sign-off, and leave their logs in build/logic_bench.
+.PHONY: logic-bench
+logic-bench:
+	$(PYTHON) -m verif.run
+
 # Tests and sign-off
 test: pytest signoff
 
