@@ -19,7 +19,9 @@ module ruby_ctrl (
 
     assign rst_n = ce & bias_ok;
     assign hold  = ~rst_n;
-    assign run   = heavy | mode;
+    // The wake is gated by the reset, so HEAVY or MODE already high as the
+    // reset ends still gives the set an edge.
+    assign run   = (heavy | mode) & rst_n;
 
     // PWM latch
     // Set at the falling edge of CLK, cleared by PWM_OFF. The clear wins, so a
