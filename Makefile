@@ -13,7 +13,7 @@ CONFIG   = signoff/ruby_burst.toml
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    = $(filter-out rings,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-.PHONY: all logic layout tt crossings test pytest signoff clean
+.PHONY: all logic layout flow tt crossings test pytest signoff clean
 
 all: logic layout
 
@@ -39,6 +39,11 @@ build/layout/%.gds: layout/%.tcl layout/rings.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	test -s $@
+
+# Logic layout
+# ruby_ctrl through the ORFS flow on sky130hd, with its work in build/flow.
+flow:
+	bash flow/run.sh build/flow
 
 # Whole converter at the typical corner
 tt: logic
