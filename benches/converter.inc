@@ -32,8 +32,7 @@ LESL  vout cout_a 0.5n
 RESR  cout_a cout_b 5m
 COUT  cout_b 0 22u
 D1    0 sw schottky
-* 1 A, 30 V class: about 0.3 V at 100 mA, 80 pF at zero bias
-.model schottky d(is=1.5u n=1.05 rs=0.1 cjo=80p m=0.5 vj=0.35 bv=30 ibv=1m eg=0.69 xti=2)
+.include benches/schottky.inc
 
 XDUT vin pvin vdd18 0 0 sw vout vref ibias ce mode ruby_burst
 
