@@ -88,6 +88,9 @@ Eservo      vout         0            vol='1.8 + 4*(v(vc_slow) - 0.5)'
 set wr_singlescale
 set wr_vecnames
 save v(osc_en) v(clk) v(ramp) v(vlo) v(vc) v(pwm_off) v(vout) i(vmvin) i(vmpvin) i(vmvdd18)
+
+* Against a 2 ns step limit, 10 ns moves the PWM delay by 0.5 ns and the
+* frequency by 0.01 % (tt), at half the run time.
 tran 2n 18u 0 10n
 wrdata controller.txt v(osc_en) v(clk) v(ramp) v(vlo) v(vc) v(pwm_off) v(vout) i(vmvin) i(vmpvin) i(vmvdd18)
 .endc
