@@ -31,7 +31,7 @@ TABLE_STOP_HZ  = 100e6
 TABLE_POINTS   = 81
 
 # Settled cycles of the running oscillator
-SKIPPED_CYCLES = 3
+SKIPPED_CYCLES  = 3
 MEASURED_CYCLES = 3
 
 ERROR_PATTERNS = [
@@ -109,8 +109,11 @@ def check_log(text, name="ngspice"):
 def run_deck(name, out_dir):
     """Run one deck in out_dir; returns its log and wall time."""
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out_dir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out_dir,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise BlockError(f"{name}: ngspice did not start ({error})") from None
     seconds = time.monotonic() - start
     with open(os.path.join(out_dir, f"{name}.log"), "w") as handle:
         handle.write(result.stdout)
