@@ -13,7 +13,7 @@ CONFIG   = signoff/ruby_burst.toml
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    = $(filter-out rings,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-.PHONY: all logic layout flow tt crossings test pytest signoff clean
+.PHONY: all logic layout flow tt crossings records test pytest signoff clean
 
 all: logic layout
 
@@ -40,7 +40,7 @@ build/layout/%.gds: layout/%.tcl layout/rings.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 
-# Logic layout
+# Logic, placed and routed
 # ruby_ctrl through the ORFS flow on sky130hd, with its work in build/flow.
 flow:
 	bash flow/run.sh build/flow
@@ -76,6 +76,18 @@ crossings: logic layout
 .PHONY: logic-bench
 logic-bench:
 	$(PYTHON) -m verif.run
+
+# Long records of the model
+# The model bench runs at tt, ss and ff with VIN 2.7, 3.6 and 5.5 V and
+# leaves each corner's block parameters in build/records/blocks. The sweeps
+# are then written to doc/records, failed points included, with the plot.
+.PHONY: records
+records: logic layout
+	mkdir -p build/records
+	signoff sim $(CONFIG) model --corner tt,ss,ff --at vdd=2.7,3.6,5.5 -j 3 \
+	    --out build/records/blocks 2>&1 | tee build/records/blocks.log
+	$(PYTHON) -m model.records build/records/blocks doc/records --jobs 4
+	$(PYTHON) scripts/plot_efficiency.py doc/records/efficiency.csv doc/plots/efficiency.png
 
 # Tests and sign-off
 test: pytest signoff

@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK_FOLDER = os.path.join(ROOT, "model", "decks")
-DECKS = ["small_signal", "comparators", "controller", "power"]
+DECKS = ["small_signal", "comparators", "controller", "power", "floor"]
 
 SPICEINIT = [
     "set num_threads=1",
@@ -353,6 +353,7 @@ def parameters(corner, logs, controller_columns, runs):
     small = read_figures(logs["small_signal"])
     comparators = read_figures(logs["comparators"])
     power = read_figures(logs["power"])
+    floor = read_figures(logs["floor"])
     vdd18 = corner["vdd18"]
 
     # operating points held by the bench servos
@@ -387,6 +388,8 @@ def parameters(corner, logs, controller_columns, runs):
         "error_amp": {"gain_db": figure(small, "error_amp_gain_db"),
                       "gbw_hz": figure(small, "error_amp_gbw_hz"),
                       "vout_balance_v": figure(small, "vout_balance_v")},
+        "floor": {"auto_v": figure(floor, "floor_auto_v"),
+                  "forced_v": figure(floor, "floor_forced_v")},
         "network": {"file": "network.csv"},
         "compensator": {"file": "compensator.csv"},
         "switch": {"ron_ohm": figure(power, "switch_ron_ohm"),
