@@ -7,9 +7,12 @@ steady: whole converter at a constant load
 .param start_load = {iload}
 .include benches/converter.inc
 
-* Light loads need 150 us of window for three bursts at ff; running loads and
+* Light loads in automatic mode settle by about 75 us (burst spacing and mean
+* output) and need 150 us of window for three bursts at ff. Running loads and
 * forced PWM settle within 50 us and repeat every cycle, so 80 us is enough.
-.csparam run_end = {iload < 20m && mode < 0.5 ? 200u : 130u}
+* The post script opens its window at the same times.
+.csparam run_start = {iload < 20m && mode < 0.5 ? 100u : 50u}
+.csparam run_end = {iload < 20m && mode < 0.5 ? 250u : 130u}
 
 * pins and load
 VCE   ce_src 0 {vdd18}
@@ -26,12 +29,12 @@ save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gat
 tran 5n $&run_end 0 20n
 
 * figures over the settled window
-meas tran vout_v avg v(vout) from=50u to=$&run_end
-meas tran vout_max max v(vout) from=50u to=$&run_end
-meas tran vout_min min v(vout) from=50u to=$&run_end
-meas tran vref_pin_a avg i(VMREF) from=50u to=$&run_end
+meas tran vout_v avg v(vout) from=$&run_start to=$&run_end
+meas tran vout_max max v(vout) from=$&run_start to=$&run_end
+meas tran vout_min min v(vout) from=$&run_start to=$&run_end
+meas tran vref_pin_a avg i(VMREF) from=$&run_start to=$&run_end
 meas tran sw_peak_v max v(sw)
-meas tran vc_mean_v avg v(xdut.vc) from=50u to=$&run_end
+meas tran vc_mean_v avg v(xdut.vc) from=$&run_start to=$&run_end
 let ripple_mv = (vout_max - vout_min)*1e3
 let vref_pin_ua = abs(vref_pin_a)*1e6
 echo "ripple_mv = $&ripple_mv"

@@ -61,6 +61,11 @@ def kick_mv(time, vc, clock_rises, before=100e-9, after=300e-9):
     return 1e3 * max(dips)
 
 
+def light_load(iload, mode):
+    """Pseudo-PFM loads, whose burst spacing settles over about 75 us."""
+    return iload < 20e-3 and mode < 0.5
+
+
 def measure(columns, vdd18, start, end):
     time = columns["time"]
     inside = (time >= start) & (time <= end)
@@ -95,6 +100,8 @@ def measure(columns, vdd18, start, end):
 def main(argv):
     parser = argparse.ArgumentParser(description="switching frequency and duty")
     parser.add_argument("--start-us", type=float, required=True)
+    parser.add_argument("--light-start-us", type=float,
+                        help="window start below 20 mA with MODE low, where the bursts settle later")
     parser.add_argument("--end-us", type=float,
                         help="end of the window; the end of the record when left out")
     parser.add_argument("--file", default="wave.txt")
@@ -104,7 +111,11 @@ def main(argv):
     path = os.path.join(waveform.run_folder(), args.file)
     columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)", "v(vc)"])
     end = columns["time"][-1] if args.end_us is None else args.end_us * 1e-6
-    figures = measure(columns, vdd18, args.start_us * 1e-6, end)
+    start = args.start_us
+    if args.light_start_us is not None and light_load(waveform.parameter("ILOAD"),
+                                                      waveform.parameter("MODE", 0.0)):
+        start = args.light_start_us
+    figures = measure(columns, vdd18, start * 1e-6, end)
     waveform.report(figures)
 
 

@@ -12,13 +12,13 @@ class MeasureError(Exception):
     pass
 
 
-def read(path, needed):
+def read(path, needed, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no waveform file")
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
+        if not header or header[0] != scale:
             raise MeasureError(f"{path}: first line is not a wrdata header")
         try:
             data = np.loadtxt(handle, ndmin=2)
@@ -30,7 +30,7 @@ def read(path, needed):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not a number")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     # Nets inside the converter are written as v(xdut.NET); read them as v(NET),
     # and ammeters in lower case as i(vmvin)
     header = [name.lower().replace("xdut.", "") for name in header]
@@ -99,6 +99,34 @@ def corner_value(name):
         return float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_{name} is not set") from None
+
+
+SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def si_number(text):
+    """A SPICE number with an optional scale suffix: 5m, 0.5m, 150m, 2.7."""
+    text = text.strip().lower()
+    for suffix in sorted(SI_PREFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            number, scale = text[:-len(suffix)], SI_PREFIXES[suffix]
+            break
+    else:
+        number, scale = text, 1.0
+    try:
+        return float(number) * scale
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a SPICE number") from None
+
+
+def parameter(name, default=None):
+    """A row's parameter as the sign-off tool sets it, SIGNOFF_<NAME>."""
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        if default is None:
+            raise MeasureError(f"SIGNOFF_{name} is not set")
+        return default
+    return si_number(text)
 
 
 def run_folder():

@@ -60,6 +60,8 @@ def main():
     corner = params.load(folder)
     results = model_figures(corner)
     results["network_fit_error_pct"] = 100 * corner.network_error
+    results["amp_pole2_mhz"] = corner.amplifier.pole2 / 1e6
+    results["compensator_fit_error_pct"] = 100 * corner.amplifier.pole2_error
     results["model_seconds"] = time.time() - started
 
     with open(os.path.join(folder, "model.json"), "w") as handle:

@@ -12,6 +12,8 @@ import time
 
 import numpy as np
 
+from measure import waveform
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK_FOLDER = os.path.join(ROOT, "model", "decks")
 DECKS = ["small_signal", "comparators", "controller", "power", "floor"]
@@ -164,29 +166,12 @@ def figure_list(figures, name):
 
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.exists(path):
-        raise BlockError(f"{path}: no file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        lines = [line for line in handle if line.strip()]
-    if not header:
-        raise BlockError(f"{path}: no header line")
-    if not lines:
-        raise BlockError(f"{path}: no rows under the header, 0 columns")
     try:
-        data = np.loadtxt(lines, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path}: unreadable line ({error})") from None
-    if data.shape[1] != len(header):
-        raise BlockError(f"{path}: {data.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: a value is not a number")
-    if np.any(np.diff(data[:, 0]) <= 0):
+        columns = waveform.read(path, names, scale=names[0])
+    except waveform.MeasureError as error:
+        raise BlockError(str(error)) from None
+    if np.any(np.diff(columns[names[0]]) <= 0):
         raise BlockError(f"{path}: the scale does not rise")
-    columns = dict(zip([name.lower() for name in header], data.T))
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise BlockError(f"{path}: no column {', '.join(missing)}")
     return columns
 
 
@@ -194,25 +179,14 @@ def read_table(path, names):
 # Waveform measurements
 # ----------------------------------------------------------------------------
 
-def crossings(time, value, level, direction):
-    """Interpolated times where value crosses level, +1 rising or -1 falling."""
-    above = value > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+crossings = waveform.crossings
 
 
 def mean(time, value, start, end):
-    """Time average of value over [start, end], trapezoidal."""
-    if not time[0] <= start < end <= time[-1]:
-        raise BlockError(f"window {start:g} to {end:g} s lies outside the record")
-    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
-    samples = np.interp(grid, time, value)
-    return float(np.trapezoid(samples, grid) / (end - start))
+    try:
+        return waveform.mean(time, value, start, end)
+    except waveform.MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def oscillator(columns, vdd18):
@@ -265,6 +239,31 @@ def pwm_delay(columns, vdd18, offset, window):
     return float(np.mean(delays))
 
 
+def first_ramp_ratio(columns, offset, window):
+    """Settled over first-cycle time from a CLK fall to RAMP crossing VC.
+
+    The ramp's current source is off while the oscillator is stopped, so the
+    first ramp of a burst is slower than the settled ones.
+    """
+    time = columns["time"]
+    half = columns["v(clk)"].max() / 2
+    falls = crossings(time, columns["v(clk)"], half, -1)
+    starts = crossings(time, columns["v(ramp)"] - columns["v(vc)"], offset, +1)
+
+    def lag(fall):
+        after = starts[starts > fall]
+        if len(after) == 0:
+            raise BlockError("RAMP never crossed VC after a CLK fall")
+        return after[0] - fall
+
+    enable = crossings(time, columns["v(osc_en)"], half, +1)[0]
+    falls = falls[falls > enable]
+    settled = [lag(fall) for fall in falls if window[0] <= fall < window[1]]
+    if not settled:
+        raise BlockError("no settled cycle to compare the first ramp with")
+    return float(np.mean(settled) / lag(falls[0]))
+
+
 def controller(columns, vdd18, offset):
     """Oscillator, ramp, PWM delay and supply figures of the controller run."""
     osc = oscillator(columns, vdd18)
@@ -281,7 +280,8 @@ def controller(columns, vdd18, offset):
     return {
         "osc": {"freq_hz": osc["freq_hz"], "clk_high_s": osc["clk_high_s"], "wake_s": osc["wake_s"]},
         "ramp": {"valley_v": float(ramp.min()), "peak_v": float(ramp.max()),
-                 "vlo_v": mean(time, columns["v(vlo)"], start, end)},
+                 "vlo_v": mean(time, columns["v(vlo)"], start, end),
+                 "first_slope_ratio": first_ramp_ratio(columns, offset, osc["window"])},
         "pwm_delay_s": pwm_delay(columns, vdd18, offset, osc["window"]),
         "supply": {"idle_vin_a": mean(time, vin, *idle),
                    "idle_vdd18_a": mean(time, vdd18_current, *idle),

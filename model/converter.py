@@ -10,7 +10,7 @@ from scipy.linalg import expm
 # ----------------------------------------------------------------------------
 # State and phases
 # ----------------------------------------------------------------------------
-# x = [iL, vcap, u3, u1, u2, vc, q_in]
+# x = [iL, vcap, u3, u1, u2, vc, q_in, v1]
 #   iL    inductor current
 #   vcap  output capacitor, behind its ESR and ESL
 #   u3    across C3 (VOUT - LEAD)
@@ -18,10 +18,11 @@ from scipy.linalg import expm
 #   u2    across C2 (FB - VC)
 #   vc    error amplifier output
 #   q_in  charge taken from VIN through the switch
+#   v1    amplifier's first stage, ahead of its second pole
 # w = [vin, iload, 1]
 
-IL, VCAP, U3, U1, U2, VC, QIN = range(7)
-STATES = 7
+IL, VCAP, U3, U1, U2, VC, QIN, V1 = range(8)
+STATES = 8
 ON, DIODE, IDLE = "on", "diode", "idle"
 PHASE_CODE = {IDLE: 0, ON: 1, DIODE: 2}
 
@@ -68,7 +69,11 @@ class Converter:
         self.divider = params.amplifier.vout_balance / (net.r1 + net.r2)
         self.vref = params.amplifier.vout_balance * net.r2 / (net.r1 + net.r2)
         self.floor = params.ramp.vlo + (params.floor.forced if mode else params.floor.auto)
-        self.pole = 2 * np.pi * params.amplifier.gbw / params.amplifier.gain
+        # two-pole amplifier, unity gain at the measured frequency
+        amp = params.amplifier
+        self.pole2 = 2 * np.pi * amp.pole2
+        unity = 2 * np.pi * amp.gbw * np.sqrt(1 + (amp.gbw / amp.pole2) ** 2)
+        self.pole = unity / amp.gain
         self._matrices = {}
         self._cache = {}
 
@@ -78,7 +83,7 @@ class Converter:
 
     def derivative(self, x, w, phase, segment, clamped=False):
         p, board, net = self.p, self.p.board, self.p.network
-        iL, vcap, u3, u1, u2, vc, _ = x
+        iL, vcap, u3, u1, u2, vc, _, v1 = x
         vin, iload, one = w
 
         # switch node and inductor, with the capacitor's ESL in series
@@ -104,16 +109,17 @@ class Converter:
         i_r4 = (vinteg - vfb) / net.r4
         i_r2 = vfb / net.r2
 
-        # one-pole amplifier, FB at its inverting input; held at the floor
+        # FB at the inverting input; the floor holds the first stage
         if clamped:
-            dvc = 0.0 * vc
+            dv1 = 0.0 * v1
         else:
-            dvc = self.pole * (p.amplifier.gain * (self.vref * one - vfb) - vc)
+            dv1 = self.pole * (p.amplifier.gain * (self.vref * one - vfb) - v1)
+        dvc = self.pole2 * (v1 - vc)
         du3 = i_r3 / net.c3
         du1 = -i_r4 / net.c1
         du2 = (i_r1 + i_r3 + i_r4 - i_r2 - net.cfb * dvc) / (net.c2 + net.cfb)
         dq = iL if phase == ON else 0.0 * iL
-        return np.array([diL, dvcap, du3, du1, du2, dvc, dq])
+        return np.array([diL, dvcap, du3, du1, du2, dvc, dq, dv1])
 
     def output(self, x, w, phase, segment, clamped):
         """VOUT at the pin: capacitor, ESR and ESL drop."""
@@ -165,6 +171,7 @@ class Converter:
         x[U1] = self.vref - vc
         x[U2] = self.vref - vc
         x[VC] = vc
+        x[V1] = vc
         return x
 
     # ------------------------------------------------------------------------
@@ -182,9 +189,9 @@ class Converter:
         x = self.settled_state(load(0.0)) if x0 is None else x0.copy()
         t = 0.0
         phase, segment = IDLE, 0
-        clamped = x[VC] <= self.floor
+        clamped = x[V1] <= self.floor
         if clamped:
-            x[VC] = self.floor
+            x[V1] = self.floor
         clock = True            # stopped with CLK high
         running = False
         heavy = False
@@ -192,6 +199,8 @@ class Converter:
         tripped = False         # PWM comparator fired this cycle
         gate = False
         fall_time = 0.0
+        first = False           # first cycle of a burst
+        slope = self.ramp_slope
         pwm_noise = 0.0
         mode_noise = 0.0
         pending_on = None
@@ -216,11 +225,12 @@ class Converter:
         def ramp(time):
             if clock or not running:
                 return p.ramp.valley
-            return p.ramp.valley + self.ramp_slope * (time - fall_time)
+            return p.ramp.valley + slope * (time - fall_time)
 
         def wake(time):
-            nonlocal running, run_start
+            nonlocal running, run_start, first
             running = True
+            first = True
             run_start = time
             wakes.append(time)
             schedule(time + p.osc.wake, "clock_fall")
@@ -258,10 +268,10 @@ class Converter:
                 if segment < corners.size:
                     check(x[IL] - corners[segment], x_new[IL] - corners[segment], "up")
             if clamped:
-                check(gain * (self.vref - x[U2] - x[VC]) - x[VC],
-                      gain * (self.vref - x_new[U2] - x_new[VC]) - x_new[VC], "release")
+                check(gain * (self.vref - x[U2] - x[VC]) - x[V1],
+                      gain * (self.vref - x_new[U2] - x_new[VC]) - x_new[V1], "release")
             else:
-                check(self.floor - x[VC], self.floor - x_new[VC], "floor")
+                check(self.floor - x[V1], self.floor - x_new[V1], "floor")
             level_before = x[VC] - p.ramp.vlo
             level_after = x_new[VC] - p.ramp.vlo
             if heavy:
@@ -283,7 +293,7 @@ class Converter:
             # state events
             if kind == "floor":
                 clamped = True
-                x[VC] = self.floor
+                x[V1] = self.floor
             elif kind == "release":
                 clamped = False
             elif kind == "pwm":
@@ -309,6 +319,8 @@ class Converter:
                 if name == "clock_fall":
                     clock = False
                     fall_time = t
+                    slope = self.ramp_slope * (p.ramp.first_ratio if first else 1.0)
+                    first = False
                     clock_falls.append(t)
                     pwm_noise = self.random.normal(0, p.pwm.noise)
                     tripped = False

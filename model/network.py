@@ -42,12 +42,25 @@ def y_ground(net, s):
     return 1 / net.r2 + s * net.cfb
 
 
-def compensator(net, gain, gbw_hz, s):
-    """VC/VOUT of a one-pole amplifier with FB at its inverting input.
+def amplifier(gain, gbw_hz, s, pole2_hz=None):
+    """Two-pole amplifier whose gain falls through 1 at gbw_hz.
+
+    Without a second pole it is the one-pole amplifier A0/(1 + s A0/wu).
+    """
+    unity = 2 * np.pi * gbw_hz
+    if pole2_hz is None:
+        return gain / (1 + s * gain / unity)
+    pole2 = 2 * np.pi * pole2_hz
+    unity *= np.sqrt(1 + (2 * np.pi * gbw_hz / pole2) ** 2)
+    return gain / ((1 + s * gain / unity) * (1 + s / pole2))
+
+
+def compensator(net, gain, gbw_hz, s, pole2_hz=None):
+    """VC/VOUT of the amplifier with FB at its inverting input.
 
     FB = (y1 VOUT + y2 VC)/(y1 + y2 + y0), VC = -A(s) FB for a small signal.
     """
-    amp = gain / (1 + s * gain / (2 * np.pi * gbw_hz))
+    amp = amplifier(gain, gbw_hz, s, pole2_hz)
     y1, y2, y0 = y_input(net, s), y_feedback(net, s), y_ground(net, s)
     return -amp * y1 / (y1 + y0 + y2 * (1 + amp))
 
@@ -143,3 +156,29 @@ def fit_network(freq, y1, y2, y0, f_max=10e6):
                   r4=feedback_values[0], c1=feedback_values[1], c2=feedback_values[2],
                   r2=ground_values[0], cfb=ground_values[1])
     return net, max(input_error, feedback_error, ground_error)
+
+
+def fit_second_pole(net, gain, gbw_hz, freq, transfer, f_max=1.5e6):
+    """Second pole of the amplifier that best gives the simulated VC/VOUT.
+
+    The amplifier's own loop through the network peaks near 300 kHz, which a
+    one-pole amplifier misses by a factor of 1.7. The fit runs from 1 kHz to
+    f_max and keeps the measured unity-gain frequency. Returns the pole in Hz
+    and the worst relative error of the fitted transfer.
+    """
+    keep = (freq >= 1e3) & (freq <= f_max)
+    if keep.sum() < 10:
+        raise ParameterError("fewer than ten compensator points between 1 kHz and the fit limit")
+    s = 2j * np.pi * freq[keep]
+    data = transfer[keep]
+
+    def residual(log_pole):
+        error = compensator(net, gain, gbw_hz, s, np.exp(log_pole[0])) / data - 1
+        return np.concatenate([error.real, error.imag])
+
+    # kept between a third and a hundred times the unity-gain frequency
+    bounds = (np.log(gbw_hz / 3), np.log(100 * gbw_hz))
+    result = least_squares(residual, [np.log(3 * gbw_hz)], bounds=bounds)
+    pole = float(np.exp(result.x[0]))
+    worst = float(np.max(np.abs(compensator(net, gain, gbw_hz, s, pole) / data - 1)))
+    return pole, worst

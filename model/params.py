@@ -44,6 +44,7 @@ class Ramp:
     valley: float
     peak: float
     vlo: float
+    first_ratio: float          # first ramp of a burst against a settled one
 
 
 @dataclass
@@ -66,6 +67,8 @@ class Amplifier:
     gain: float
     gbw: float
     vout_balance: float
+    pole2: float = None         # Hz, fitted to the simulated compensator
+    pole2_error: float = 0.0
 
 
 @dataclass
@@ -179,7 +182,8 @@ def load(folder):
 
     osc = Oscillator(*(_number("osc", data, key, True)
                        for key in ("freq_hz", "clk_high_s", "wake_s")))
-    ramp = Ramp(*(_number("ramp", data, key, True) for key in ("valley_v", "peak_v", "vlo_v")))
+    ramp = Ramp(*(_number("ramp", data, key, True)
+                  for key in ("valley_v", "peak_v", "vlo_v", "first_slope_ratio")))
     if ramp.peak <= ramp.valley + 0.1:
         raise ParameterError(f"ramp peak {ramp.peak} V is not above its valley {ramp.valley} V")
     if osc.clk_high >= 0.5 / osc.freq:
@@ -213,6 +217,8 @@ def load(folder):
     freq, y1, y2, y0 = network.read_admittances(tables["network"])
     net, error = network.fit_network(freq, y1, y2, y0)
     compensator_freq, compensator = network.read_transfer(tables["compensator"])
+    amplifier.pole2, amplifier.pole2_error = network.fit_second_pole(
+        net, amplifier.gain, amplifier.gbw, compensator_freq, compensator)
 
     return Params(corner=data.get("corner", {}),
                   vin=_number("corner", data, "vin", True),

@@ -120,7 +120,7 @@ def main(argv):
     loop_jobs = [(folder, name, vin, iload) for (name, vin), folder in found.items()
                  for iload in LOOP_LOADS]
     step_jobs = [(folder, name, vin, first, second) for (name, vin), folder in found.items()
-                 if vin == 3.6 or name == "ss" for first, second in STEPS]
+                 for first, second in STEPS]
 
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         tables = {

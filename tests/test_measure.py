@@ -359,3 +359,34 @@ def test_output_excursion_without_ce_rise_fails():
     columns["v(ce)"] = np.zeros_like(columns["time"])
     with pytest.raises(waveform.MeasureError):
         enable.output_excursion_pct(columns, VDD18, 5e-6)
+
+
+# ----------------------------------------------------------------------------
+# Row parameters and the light-load window
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("5m", 5e-3), ("0.5m", 5e-4), ("150m", 0.15),
+                                         ("2.7", 2.7), ("20u", 2e-5), ("1meg", 1e6)])
+def test_si_number(text, value):
+    assert waveform.si_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "fast", "5mm", "m"])
+def test_garbled_si_number_fails(text):
+    with pytest.raises(waveform.MeasureError):
+        waveform.si_number(text)
+
+
+def test_parameter_from_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILOAD", "50m")
+    monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    assert waveform.parameter("ILOAD") == pytest.approx(0.05)
+    assert waveform.parameter("MODE", 0.0) == 0.0
+    with pytest.raises(waveform.MeasureError):
+        waveform.parameter("MODE")
+
+
+def test_light_load_window_only_in_automatic_mode():
+    assert switching.light_load(5e-3, 0)
+    assert not switching.light_load(50e-3, 0)
+    assert not switching.light_load(0.5e-3, 1)

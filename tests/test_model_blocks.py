@@ -124,7 +124,7 @@ def test_short_network_table_raises(tmp_path):
 
 
 def test_missing_table_raises(tmp_path):
-    with pytest.raises(blocks.BlockError, match="no file"):
+    with pytest.raises(blocks.BlockError, match="no waveform file"):
         blocks.network_table(str(tmp_path))
 
 

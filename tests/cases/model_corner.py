@@ -16,7 +16,7 @@ NETWORK = network.Network(r1=1.0e6, r2=0.8e6, r3=40e3, c3=8.84e-12, r4=1.0e6,
 PARAMS = {
     "corner":      {"name": "tt", "vin": 3.6, "vdd18": 1.8, "temp": 27.0},
     "osc":         {"freq_hz": 590e3, "clk_high_s": 60e-9, "wake_s": 0.15e-6},
-    "ramp":        {"valley_v": 0.30, "peak_v": 0.89, "vlo_v": 0.30},
+    "ramp":        {"valley_v": 0.30, "peak_v": 0.89, "vlo_v": 0.30, "first_slope_ratio": 0.8},
     "pwm_cmp":     {"offset_v": 0.0, "delay_s": 25e-9, "noise_v": 0.2e-3},
     "mode_cmp":    {"trip_rising_v": 0.105, "trip_falling_v": 0.100, "delay_s": 0.3e-6,
                     "noise_v": 0.2e-3},
