@@ -24,28 +24,48 @@ def worst(values, low, high):
     return max(values, key=lambda value: abs(value - middle))
 
 
+SOURCES = {
+    "model": "model, block benches on the core extracted",
+    "logic": "RTL in Icarus",
+    "flow": "routed layout of the logic",
+}
+
+
+def source(row):
+    """Where a row's figure comes from, by its bench and configuration."""
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if "ruby_burst" not in row["config"]:
+        return "block alone, extracted"
+    return "transistors, core extracted"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--values", action="append", required=True,
+                        help="spec/values.csv of a sign-off run, once for each configuration")
     parser.add_argument("configs", nargs="+", help="TOML files holding the rows")
     args = parser.parse_args(argv)
 
     limits = {}
     for path in args.configs:
         with open(path, "rb") as handle:
-            limits.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+            for row in tomllib.load(handle).get("spec", []):
+                limits[row["name"]] = dict(row, config=path)
 
     figures = {}
-    with open(args.values) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].rstrip(",")
-            if record["value"] == "":
-                continue
-            key = (record["row"], corner)
-            figures.setdefault(key, []).append(float(record["value"]))
+    for path in args.values:
+        with open(path) as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0].rstrip(",")
+                if record["value"] == "":
+                    continue
+                key = (record["row"], corner)
+                figures.setdefault(key, []).append(float(record["value"]))
 
-    print("| Row | Limit | Unit | tt | ss | ff |")
-    print("|---|---|---|---|---|---|")
+    print("| Row | Limit | Unit | tt | ss | ff | Source |")
+    print("|---|---|---|---|---|---|---|")
     for name, row in limits.items():
         if not any((name, corner) in figures for corner in CORNERS):
             continue
@@ -59,7 +79,8 @@ def main(argv=None):
         for corner in CORNERS:
             values = figures.get((name, corner))
             cells.append(f"{worst(values, low, high):.4g}" if values else "")
-        print(f"| {name} | {bound} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        print(f"| {name} | {bound} | {row.get('unit', '')} | " + " | ".join(cells)
+              + f" | {source(row)} |")
 
 
 if __name__ == "__main__":
