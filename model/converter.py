@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
+from model import loop
+
 # ----------------------------------------------------------------------------
 # State and phases
 # ----------------------------------------------------------------------------
@@ -162,9 +164,21 @@ class Converter:
     # ------------------------------------------------------------------------
 
     def settled_state(self, iload, vout=None, vc=None):
-        """Capacitors at the DC point of the network, VOUT and VC given."""
-        vout = self.p.amplifier.vout_balance - 3e-3 if vout is None else vout
-        vc = self.floor + 0.01 if vc is None else vc
+        """Capacitors at the DC point of the network, as the benches start.
+
+        VC starts at the duty that the load needs, from the averaged CCM and
+        DCM duty, and never more than 10 mV below the mode comparator's
+        falling trip. At heavy loads near the mode threshold the converter
+        can hold either continuous PWM or bursts of single cycles, and a
+        start from the floor settles into bursts.
+        """
+        p = self.p
+        vout = p.amplifier.vout_balance - 3e-3 if vout is None else vout
+        if vc is None:
+            point = loop.operating_point(p.board, p.switch, p.diode, self.vin, vout,
+                                         max(iload, 1e-6), p.osc.freq)
+            span = p.ramp.peak - p.ramp.valley
+            vc = max(p.ramp.vlo + p.mode.trip_falling - 0.01, p.ramp.valley + span * point.duty)
         x = np.zeros(STATES)
         x[VCAP] = vout
         x[U3] = vout - self.vref
@@ -194,7 +208,8 @@ class Converter:
             x[V1] = self.floor
         clock = True            # stopped with CLK high
         running = False
-        heavy = False
+        heavy = False           # HEAVY as the logic sees it
+        sensed = False          # the mode comparator's decision, ahead of its delay
         latch = False           # PWM flip-flop
         tripped = False         # PWM comparator fired this cycle
         gate = False
@@ -274,12 +289,13 @@ class Converter:
                 check(self.floor - x[V1], self.floor - x_new[V1], "floor")
             level_before = x[VC] - p.ramp.vlo
             level_after = x_new[VC] - p.ramp.vlo
-            if heavy:
+            # a fresh noise draw can leave the level past the trip already
+            if sensed:
                 trip = p.mode.trip_falling + mode_noise
-                check(trip - level_before, trip - level_after, "light")
+                check(min(trip - level_before, -1e-12), trip - level_after, "light")
             else:
                 trip = p.mode.trip_rising + mode_noise
-                check(level_before - trip, level_after - trip, "heavy")
+                check(min(level_before - trip, -1e-12), level_after - trip, "heavy")
 
             if kind is not None and dt > 0:
                 dt_event = fraction * dt
@@ -307,9 +323,11 @@ class Converter:
             elif kind == "up":
                 segment += 1
             elif kind == "heavy":
+                sensed = True
                 schedule(t + p.mode.delay, "heavy_set")
                 mode_noise = self.random.normal(0, p.mode.noise)
             elif kind == "light":
+                sensed = False
                 schedule(t + p.mode.delay, "heavy_clear")
                 mode_noise = self.random.normal(0, p.mode.noise)
 
