@@ -65,14 +65,8 @@ def environment(environ=None):
             raise BlockError(f"SIGNOFF_{name} is not set")
         values[name.lower()] = text
     for name in ["VDD", "VDD18", "TEMP"]:
-        text = environ.get(f"SIGNOFF_{name}", "").strip()
-        try:
-            number = float(text)
-        except ValueError:
-            raise BlockError(f"SIGNOFF_{name} is not a number ({text!r})") from None
-        if not math.isfinite(number):
-            raise BlockError(f"SIGNOFF_{name} is not a number ({text!r})")
-        values[name.lower()] = number
+        values[name.lower()] = to_number(f"SIGNOFF_{name}",
+                                         environ.get(f"SIGNOFF_{name}", "").strip())
     for name in ["header", "netlist"]:
         if not os.path.isfile(values[name]):
             raise BlockError(f"SIGNOFF_{name.upper()}: no file {values[name]}")

@@ -252,28 +252,25 @@ module ruby_ctrl_tb;
     // ------------------------------------------------------------------------
     // Waits poll in 1 ns steps with a limit, so a logic that stops the
     // oscillator by mistake fails a check instead of hanging the run.
-    task automatic wait_rise(input int limit_ns = 4000);
+    task automatic wait_edge(input bit rising, input int limit_ns);
         int start;
         int waited;
-        start  = clk_rises;
+        start  = rising ? clk_rises : clk_falls;
         waited = 0;
-        while (clk_rises == start && waited < limit_ns) begin
+        while ((rising ? clk_rises : clk_falls) == start && waited < limit_ns) begin
             #1;
             waited++;
         end
-        check(clk_rises != start, $sformatf("no rising CLK within %0d ns", limit_ns));
+        check((rising ? clk_rises : clk_falls) != start,
+              $sformatf("no %s CLK within %0d ns", rising ? "rising" : "falling", limit_ns));
+    endtask
+
+    task automatic wait_rise(input int limit_ns = 4000);
+        wait_edge(1'b1, limit_ns);
     endtask
 
     task automatic wait_fall(input int limit_ns = 4000);
-        int start;
-        int waited;
-        start  = clk_falls;
-        waited = 0;
-        while (clk_falls == start && waited < limit_ns) begin
-            #1;
-            waited++;
-        end
-        check(clk_falls != start, $sformatf("no falling CLK within %0d ns", limit_ns));
+        wait_edge(1'b0, limit_ns);
     endtask
 
     // VC moves 10 ns into CLK high, so the next cycle sees a settled comparator

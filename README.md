@@ -16,43 +16,52 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below gives each row's worst figure at each corner, with every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit b10d55c, and the table was generated from its spec/values.csv by scripts/corner_table.py. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations. The rows of the model, the logic bench and the flow are open (signoff/pending), and so are release_vout_max (1.863 V at ss), ce_start_max_on and ce_start_vout_drop, which are missed.
+The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 869628c, and the table was generated from its spec/values.csv files by scripts/corner_table.py. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations.
 
-| Row | Limit | Unit | tt | ss | ff |
-|---|---|---|---|---|---|
-| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  |
-| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 |
-| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 |
-| pfm_ripple | at most 40 | mV | 3.705 | 10.71 | 9.771 |
-| pfm_ripple_tt | at most 40 | mV | 3.705 |  |  |
-| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 |
-| step_recovery | at most 100 | us | 0 | 49.71 | 0 |
-| idle_current | at most 30 | uA | 17.26 |  |  |
-| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 |
-| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 |
-| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 |
-| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 |
-| vref_pin_current | at most 0.4 | uA | 0.0001295 | 0.0001707 | 0.0001902 |
-| shifter_on_delay | at most 20 | ns |  | 4.278 |  |
-| shifter_off_delay | at most 20 | ns |  | 2.654 |  |
-| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 |
-| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 |
-| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 |
-| steady_bursts | at least 3 |  | 12 | 5 | 6 |
-| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 |
-| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 |
-| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 |
-| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 |
-| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 |
-| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 |
-| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 |
-| pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 |
-| pwm_kick | at most 20 | mV | 3.825 | 2.963 | 5.139 |
-| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  |
-| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 |
-| ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 |
+| Row | Limit | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  | transistors, core extracted |
+| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 | transistors, core extracted |
+| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.327 | 5.489 | 9.541 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.327 |  |  | transistors, core extracted |
+| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 | transistors, core extracted |
+| step_recovery | at most 100 | us | 0 | 49.71 | 0 | transistors, core extracted |
+| idle_current | at most 30 | uA | 17.26 |  |  | transistors, core extracted |
+| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 | transistors, core extracted |
+| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 | transistors, core extracted |
+| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 | transistors, core extracted |
+| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 | transistors, core extracted |
+| loop_phase_margin | at least 45 | deg | 62.29 | 58.59 | 59.81 | model, block benches on the core extracted |
+| model_ripple | at most 40 | mV | 2.967 |  |  | model, block benches on the core extracted |
+| model_eff_2ma | at least 75 | % |  | 87.93 |  | model, block benches on the core extracted |
+| model_pfm_gain | at least 10 | points | 22.18 | 20.2 | 24.59 | model, block benches on the core extracted |
+| logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
+| flow_setup_slack | at least 0 | ns | 19.25 |  |  | routed layout of the logic |
+| flow_hold_slack | at least 0 | ns | 0.131 |  |  | routed layout of the logic |
+| flow_violations | at most 0 |  | 0 |  |  | routed layout of the logic |
+| vref_pin_current | at most 0.4 | uA | 8.509e-05 | 0.0001707 | 0.0001902 | transistors, core extracted |
+| shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
+| shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
+| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 | transistors, core extracted |
+| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 | transistors, core extracted |
+| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 7 | 5 | transistors, core extracted |
+| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 | transistors, core extracted |
+| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 | transistors, core extracted |
+| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 | transistors, core extracted |
+| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 | transistors, core extracted |
+| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 | transistors, core extracted |
+| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 | transistors, core extracted |
+| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 | transistors, core extracted |
+| pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 | block alone, extracted |
+| pwm_kick | at most 20 | mV | 3.826 | 2.963 | 5.139 | block alone, extracted |
+| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  | block alone, extracted |
+| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
+| ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
-The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1. Their VOUT figures are taken against the output's level just before CE rises.
+The model's ripple at 5 mA and tt is within 11 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Three project rows are missed and stand in signoff/pending with their figures: release_vout_max (1.863 V at ss), ce_start_max_on (0.56 us at ss) and ce_start_vout_drop (1.53 % at ff). The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.
 
 ## 3 Using the repository
 

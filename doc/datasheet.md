@@ -4,7 +4,7 @@
 
 ruby-burst is a voltage-mode step-down controller with an on-chip pfet switch. It regulates 1.8 V from a 2.7 V to 5.5 V battery at 600 kHz, with a 4.7 uH inductor, a 22 uF output capacitor and an external Schottky catch diode. Below about 20 % duty the controller enters pseudo-PFM: the oscillator and the ramp stop between bursts while the bias, the error amplifier and both comparators stay on. The mode decision is taken by a comparator whose input pair is ratioed 3 to 1, so its built-in offset of about 0.12 V, against the sawtooth's 0.56 V swing, marks the threshold without a current sensor.
 
-All figures in this datasheet come from ngspice 45 with the sky130A models, the analog blocks as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts, and the logic as the kit's standard-cell transistor netlists. Each figure names the bench and corner that made it.
+The figures in this datasheet come from three sources, and each table says which. Transistor figures come from ngspice 45 with the sky130A models, every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only) and the logic as the kit's standard-cell transistor netlists. Model figures come from the cycle-by-cycle model (model/), whose parameters are simulated by block benches at the same corner on the same netlists. Logic figures come from RTL simulation in Icarus and from the OpenROAD flow.
 
 ## 2 Pins
 
@@ -25,58 +25,176 @@ The IP has the following pins. Logic levels are those of VDD18.
 
 ## 3 Operation
 
-A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and sets the PWM latch. The latch is cleared when RAMP rises above VC, and the gate is driven only while CLK is low, so the longest on-time is the period less the 60 ns clock pulse. A cycle whose VC lies below the ramp's valley is skipped.
+### 3.1 PWM
 
-In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within about 0.2 us. MODE high holds OSC_EN high.
+A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and sets the PWM latch. The latch is cleared when RAMP rises above VC, and the gate is driven only while CLK is low, so the longest on-time is the period less the 60 to 75 ns clock pulse. The clear dominates, so a cycle whose VC lies below the ramp's valley is skipped. The loop is a type III voltage-mode loop with its crossover at 60 to 95 kHz at 2.7 V and 150 mA (section 7).
 
-VC has a floor a little below the mode threshold in automatic mode (about 0.69 of it above VLO), so a falling load or a rising battery cannot wind it far down. With MODE high the floor sits about 47 mV below VLO, so forced PWM still skips pulses at light load. CE low resets the logic, opens the switch and cuts the bias, and VC keeps most of its value. After CE rises the logic stays in reset until BIAS_OK, about 10 us later, and HOLD parks VC near the automatic floor until then.
+### 3.2 Pseudo-PFM
+
+In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. The ramp's current source is off while the oscillator is stopped. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within a few nanoseconds. At 5 mA and 3.6 V each burst is a single cycle of about 0.43 us on-time, repeated every 12 to 13 us. The mode threshold is 14 to 25 % of the sawtooth's swing over corners and mismatch (section 9).
+
+VC has a floor a little below the mode threshold (about 0.69 of it above VLO), so a falling load or a rising battery cannot wind it far down.
+
+### 3.3 Forced PWM
+
+MODE high holds OSC_EN high, and the VC floor moves to about 47 mV below VLO. At light load VC then sits below the valley in most cycles and the converter skips pulses, so the output stays in regulation (forced_light_load) at the cost of the oscillator's and the PWM comparator's running current.
+
+### 3.4 Enable
+
+CE low resets the logic, opens the switch and cuts the bias, and VC keeps most of its value. After CE rises the logic stays in reset until BIAS_OK, about 10 us later, and HOLD parks VC near the automatic floor until then. The first on-time after CE and the output's excursion are project rows (ce_start), two of which are still missed (section 14).
 
 ## 4 Electrical characteristics
 
-The table below gives each row's worst figure at each corner. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` of .ci/run on a clean clone of commit b10d55c, with pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only) and the other blocks as schematics. The table was generated from that run's spec/values.csv by scripts/corner_table.py. Rows from vref_pin_current down are the project's own. The three-sigma rows list the worse of mean less and mean plus three sigma.
+The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 869628c, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from vref_pin_current down to mode_threshold_falling_3sigma are the project's own, and the last five come from the drawn blocks' own configurations. The three-sigma rows list the worse of mean less and mean plus three sigma.
 
-| Row | Limit | Unit | tt | ss | ff |
-|---|---|---|---|---|---|
-| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  |
-| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 |
-| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 |
-| pfm_ripple | at most 40 | mV | 3.705 | 10.71 | 9.771 |
-| pfm_ripple_tt | at most 40 | mV | 3.705 |  |  |
-| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 |
-| step_recovery | at most 100 | us | 0 | 49.71 | 0 |
-| idle_current | at most 30 | uA | 17.26 |  |  |
-| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 |
-| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 |
-| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 |
-| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 |
-| vref_pin_current | at most 0.4 | uA | 0.0001295 | 0.0001707 | 0.0001902 |
-| shifter_on_delay | at most 20 | ns |  | 4.278 |  |
-| shifter_off_delay | at most 20 | ns |  | 2.654 |  |
-| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 |
-| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 |
-| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 |
-| steady_bursts | at least 3 |  | 12 | 5 | 6 |
-| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 |
-| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 |
-| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 |
-| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 |
-| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 |
-| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 |
-| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 |
+| Row | Limit | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| vout_tt | 1.746 to 1.854 | V | 1.8 |  |  | transistors, core extracted |
+| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 | transistors, core extracted |
+| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.327 | 5.489 | 9.541 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.327 |  |  | transistors, core extracted |
+| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 | transistors, core extracted |
+| step_recovery | at most 100 | us | 0 | 49.71 | 0 | transistors, core extracted |
+| idle_current | at most 30 | uA | 17.26 |  |  | transistors, core extracted |
+| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 | transistors, core extracted |
+| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 | transistors, core extracted |
+| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 | transistors, core extracted |
+| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 | transistors, core extracted |
+| loop_phase_margin | at least 45 | deg | 62.29 | 58.59 | 59.81 | model, block benches on the core extracted |
+| model_ripple | at most 40 | mV | 2.967 |  |  | model, block benches on the core extracted |
+| model_eff_2ma | at least 75 | % |  | 87.93 |  | model, block benches on the core extracted |
+| model_pfm_gain | at least 10 | points | 22.18 | 20.2 | 24.59 | model, block benches on the core extracted |
+| logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
+| flow_setup_slack | at least 0 | ns | 19.25 |  |  | routed layout of the logic |
+| flow_hold_slack | at least 0 | ns | 0.131 |  |  | routed layout of the logic |
+| flow_violations | at most 0 |  | 0 |  |  | routed layout of the logic |
+| vref_pin_current | at most 0.4 | uA | 8.509e-05 | 0.0001707 | 0.0001902 | transistors, core extracted |
+| shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
+| shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
+| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 | transistors, core extracted |
+| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 | transistors, core extracted |
+| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 7 | 5 | transistors, core extracted |
+| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 | transistors, core extracted |
+| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 | transistors, core extracted |
+| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 | transistors, core extracted |
+| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 | transistors, core extracted |
+| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 | transistors, core extracted |
+| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 | transistors, core extracted |
+| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 | transistors, core extracted |
+| pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 | block alone, extracted |
+| pwm_kick | at most 20 | mV | 3.826 | 2.963 | 5.139 | block alone, extracted |
+| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  | block alone, extracted |
+| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
+| ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
-Four figures miss their rows and stand in signoff/pending. The output reaches 1.863 V at ss when the load falls from 100 to 5 mA, because VC must travel from 72 % duty to the mode threshold through the integrator. After CE, the first pulse is 0.53 us at tt and 0.56 us at ss in automatic mode, and with MODE high at ff the output falls 1.53 % below its level at CE before the first pulse. The rows of the model, the logic testbench and the flow are open with their parts.
+The model's ripple at 5 mA and tt is 2.97 mV against the transistors' 3.33 mV, an error of 11 % (the specification allows 20 %). Three project rows are missed, and section 14 lists them.
 
-The drawn blocks are signed off on their own. The table below gives their rows from the same run, on the extracted layouts; mode_cmp_threshold and mode_cmp_threshold_corners are the worst of 16 mismatch samples, both senses.
+## 5 Efficiency
 
-| Row | Limit | Unit | tt | ss | ff |
-|---|---|---|---|---|---|
-| pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 |
-| pwm_kick | at most 20 | mV | 3.825 | 2.963 | 5.139 |
-| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  |
-| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 |
-| ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 |
+The efficiency below comes from the model at tt, from the record `make records` made at commit f72b688 (doc/records/efficiency.csv, which also holds ss and ff). It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
 
-## 5 Blocks
+![efficiency](plots/efficiency.png)
+
+The table gives the model's efficiency at the three supplies in automatic mode, with forced PWM beside it at 3.6 V.
+
+| Load (mA) | 2.7 V | 3.6 V | 5.5 V | 3.6 V, MODE high |
+|---|---|---|---|---|
+| 0.5 | 88.6 | 84.8 | 78.8 | 62.6 |
+| 1 | 90.9 | 87.6 | 82.6 | 78.1 |
+| 2 | 92.1 | 89.1 | 84.6 | 82.4 |
+| 5 | 92.8 | 90.0 | 85.9 | 88.4 |
+| 10 | 93.2 | 90.3 | 86.3 | 90.1 |
+| 20 | 93.4 | 90.5 | 86.5 | 90.7 |
+| 50 | 92.9 | 90.4 | 86.7 | 90.4 |
+| 100 | 92.2 | 89.6 | 86.2 | 89.6 |
+| 150 | 91.4 | 89.0 | 85.7 | 89.0 |
+
+## 6 Model against transistors
+
+The table below puts the model beside the transistors at each corner's own VIN. The transistor figures come from the same sign-off run as section 4. The model figures come from the record of section 5 (steady state after 200 to 1000 us, and the load step from 5 to 100 mA in 1 us), so they do not depend on the transistor benches' start. The burst spacing on transistors is the last spacing in the steady window.
+
+| Figure | Corner | Transistors | Model | Error |
+|---|---|---|---|---|
+| VOUT at 5 mA (V) | tt | 1.7997 | 1.7997 | +0 % |
+| ripple at 5 mA (mV) | tt | 3.33 | 2.99 | -10 % |
+| burst spacing at 5 mA (us) | tt | 12.5 | 13.1 | +5 % |
+| VOUT at 50 mA (V) | tt | 1.8001 | 1.7997 | -0 % |
+| VOUT at 150 mA (V) | tt | 1.8019 | 1.7997 | -0 % |
+| switching frequency at 150 mA (kHz) | tt | 589.9 | 589.9 | -0 % |
+| undershoot, 5 to 100 mA (mV) | tt | 36.8 | 36.1 | -2 % |
+| recovery, 5 to 100 mA (us) | tt | 0.0 | 0.0 |  |
+| VOUT at 5 mA (V) | ss | 1.8006 | 1.7999 | -0 % |
+| ripple at 5 mA (mV) | ss | 5.49 | 5.63 | +3 % |
+| burst spacing at 5 mA (us) | ss | 21.4 | 52.0 | +143 % |
+| VOUT at 50 mA (V) | ss | 1.7981 | 1.7998 | +0 % |
+| VOUT at 150 mA (V) | ss | 1.7992 | 1.7999 | +0 % |
+| switching frequency at 150 mA (kHz) | ss | 529.7 | 525.6 | -1 % |
+| undershoot, 5 to 100 mA (mV) | ss | 64.1 | 72.4 | +13 % |
+| recovery, 5 to 100 mA (us) | ss | 49.7 | 52.9 | +6 % |
+| VOUT at 5 mA (V) | ff | 1.7973 | 1.7971 | -0 % |
+| ripple at 5 mA (mV) | ff | 9.54 | 8.28 | -13 % |
+| burst spacing at 5 mA (us) | ff | 40.8 | 37.3 | -9 % |
+| VOUT at 50 mA (V) | ff | 1.7979 | 1.7973 | -0 % |
+| VOUT at 150 mA (V) | ff | 1.7972 | 1.7971 | -0 % |
+| switching frequency at 150 mA (kHz) | ff | 673.0 | 673.1 | +0 % |
+| undershoot, 5 to 100 mA (mV) | ff | 12.4 | 3.0 | -75 % |
+| recovery, 5 to 100 mA (us) | ff | 0.0 | 0.0 |  |
+
+Two figures disagree by far more than the others. At ss and 5 mA the transistors' bursts hold several cycles and their spacing had not settled inside the window (9.6 to 98 us apart in that run), while the model's bursts come every 52 us with the same ripple. At ff the undershoot is small in both (12.4 and 3.0 mV), because at 5.5 V a load of 100 mA still sits close to the mode threshold, and the difference lies in how soon the first cycles come after the step.
+
+## 7 Loop stability
+
+The converter's phase margin comes from the averaged loop with the simulated transfer of the error amplifier in its network (section 9 of the design notes). The table gives the model's margin and crossover at 150 mA over the corners and supplies, from the record of section 5 (doc/records/loop.csv, which also holds 20 to 125 mA). Below about 105 mA at 2.7 V and everywhere at 3.6 V and 5.5 V the converter runs in DCM, where the crossover is 5 to 31 kHz.
+
+| Corner | VIN (V) | Conduction | Crossover (kHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| ff | 2.7 | CCM | 62.2 | 59.8 |
+| ff | 3.6 | DCM | 14.5 | 72.0 |
+| ff | 5.5 | DCM | 23.7 | 94.6 |
+| ss | 2.7 | CCM | 92.2 | 58.6 |
+| ss | 3.6 | DCM | 14.8 | 93.9 |
+| ss | 5.5 | DCM | 199.3 | 98.8 |
+| tt | 2.7 | CCM | 75.3 | 62.3 |
+| tt | 3.6 | DCM | 14.4 | 82.5 |
+| tt | 5.5 | DCM | 27.3 | 111.7 |
+
+At ss and 5.5 V the loop gain rises above unity a second time near 200 kHz, where the amplifier's own loop peaks, and the table gives that crossing (99 deg). In DCM at 2.7 V the margin falls with the load, to 33 deg at 20 mA at ff, 37 deg at tt and 42 deg at ss (doc/records/loop.csv). No locked row covers these loads, and section 14 lists them.
+
+The error amplifier's own loop inside its network has a phase margin of 50.5 to 59.1 deg (row ea_phase_margin).
+
+## 8 Waveforms
+
+The plots below come from the transistor benches at tt in the sign-off run of section 4, drawn by scripts/plot_steady.py and scripts/plot_step.py. At 5 mA each burst is a single switching cycle, and the oscillator is stopped between bursts. SW rings for a few microseconds after each pulse. VC sits at the mode threshold and moves by about 10 mV at a burst.
+
+![steady at 5 mA](plots/steady_5ma_tt.png)
+
+At 150 mA the oscillator runs continuously at 590 kHz with about 52 % duty.
+
+![steady at 150 mA](plots/steady_150ma_tt.png)
+
+The load steps from 5 to 100 mA at 60 us. The oscillator runs from the first burst after the step, VC climbs from the mode threshold to the duty of 100 mA over about 40 us, and the output returns with it.
+
+![load step](plots/step_tt.png)
+
+## 9 Mode threshold over mismatch
+
+The mode threshold was simulated on 16 fixed-seed mismatch samples at each corner (mode bench, untrimmed, sign-off run of section 4). The table and the plot were generated by scripts/mode_distribution.py.
+
+| Corner | VC | Samples | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
+|---|---|---|---|---|---|---|
+| tt | rising | 16 | 20.08 | 1.26 | 18.09 | 22.39 |
+| tt | falling | 16 | 17.97 | 1.18 | 15.89 | 20.20 |
+| ss | rising | 16 | 18.68 | 1.42 | 16.52 | 21.54 |
+| ss | falling | 16 | 16.42 | 1.35 | 13.98 | 19.01 |
+| ff | rising | 16 | 22.36 | 1.28 | 20.36 | 24.69 |
+| ff | falling | 16 | 20.15 | 1.29 | 17.88 | 22.70 |
+
+![mode threshold](plots/mode_threshold.png)
+
+## 10 Supply current
 
 The blocks and their supply currents between bursts are listed below.
 
@@ -90,21 +208,38 @@ The blocks and their supply currents between bursts are listed below.
 | pwm_cmp | two-stage PMOS-input comparator, RC filter on VC, tail raised from 1 to 15 uA while running | 3.5 uA idle (cmp_delay, tt) |
 | mode_cmp | same topology, 6 to 2 unit fingers | 3.4 uA (cmp_offset, tt) |
 | gate_drv | ratioed level shifter, five-stage taper, 21 mm power pfet | leakage only |
-| ruby_ctrl | 7 sky130_fd_sc_hd cells | leakage only |
+| ruby_ctrl | 7 sky130_fd_sc_hd cells (9 with the flow's tie cells) | leakage only |
 
-The converter's supply current between bursts is 17.3 uA at tt (idle bench, VIN, PVIN and VDD18 together, averaged over a 61 us gap at 1 mA).
+The converter's supply current between bursts is 17.3 uA at tt (idle bench, VIN, PVIN and VDD18 together). With the oscillator running and the switch not toggling, the controller draws 57 uA (model bench, controller deck, tt), and every switch cycle takes 129 pC of gate charge from PVIN.
 
-## 6 Waveforms
+## 11 Noise
 
-The two plots below are from the steady bench at tt in the same run, drawn by scripts/plot_steady.py. At 5 mA each burst is a single switching cycle, about every 12.5 us, and the oscillator is stopped between bursts. SW rings for a few microseconds after each pulse. VC sits at the mode threshold, near 0.41 V, and moves by under 10 mV at a burst.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparators' noise is an estimate. Each comparator's output noise was integrated from 1 kHz to 100 MHz by .noise at its trip point and referred to its input by its gain at 1 kHz (model bench, small_signal deck). The model draws a seeded Gaussian of that size once a cycle. The estimates are listed below.
 
-![steady at 5 mA](plots/steady_5ma_tt.png)
+| Corner | VIN (V) | pwm_cmp (uV rms) | mode_cmp (uV rms) |
+|---|---|---|---|
+| tt | 2.7 | 43 | 122 |
+| tt | 3.6 | 42 | 116 |
+| ss | 2.7 | 44 | 94 |
+| ss | 3.6 | 45 | 88 |
+| ff | 2.7 | 43 | 66 |
+| ff | 3.6 | 41 | 67 |
 
-At 150 mA the oscillator runs continuously at 590 kHz with about 52 % duty, VC near 0.61 V.
+## 12 Logic
 
-![steady at 150 mA](plots/steady_150ma_tt.png)
+ruby_ctrl holds the PWM latch (set at the falling CLK edge, cleared by PWM_OFF, clear dominant), the burst gate OSC_EN (set at once by HEAVY or MODE, cleared at a rising CLK edge) and the reset from CE and BIAS_OK. It is verified in Icarus by a self-checking testbench of 2655 checks around a behavioural model of the analog side, and by a reset test that starts 32 copies with unknown registers, one for each input state (logic bench, design notes section 10). Both found no failure and no unknown output in the sign-off run.
 
-The three drawn blocks are shown below, from their built GDS.
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (flow bench), on a 40.0 by 40.8 um die. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V). The results after routing are listed below.
+
+| Figure | Value |
+|---|---|
+| Worst setup or recovery slack, slow and fast (ns) | 19.251 |
+| Worst hold or removal slack, slow and fast (ns) | 0.131 |
+| Routing DRC, antenna and design-rule violations | 0 |
+
+## 13 Layout
+
+The three drawn blocks are shown below, from their built GDS, and then the routed logic.
 
 ![pwm_cmp layout](plots/pwm_cmp_layout.png)
 
@@ -112,6 +247,21 @@ The three drawn blocks are shown below, from their built GDS.
 
 ![ramp layout](plots/ramp_layout.png)
 
-## 7 Verification status
+![ruby_ctrl layout](plots/ruby_ctrl_layout.png)
 
-Every locked transistor row has a bench that runs at tt, ss and ff in the sign-off run, on the extracted comparators and ramp. The three drawn blocks pass DRC, LVS, extraction and their rows in their own configurations. The model, the logic testbench and reset test, the flow, the planted fault that moves a model figure and the logic fault are not built yet, and each stands in signoff/pending, as does every row that is not met, with its measured figure.
+## 14 Open items
+
+Every locked row has a bench that runs at tt, ss and ff in the sign-off run, and all locked rows are met. The four planted faults (a dead oscillator, a mode_cmp finger wired to the wrong input, a C3 drawn a tenth of its size, and the burst gate sampling the falling CLK edge) are each caught. Three project rows are missed. Each stands in signoff/pending with its figure after three recorded attempts, and is listed below.
+
+| Row | Limit | Worst figure | Attempts |
+|---|---|---|---|
+| release_vout_max | at most 1.854 V | 1.863 V at ss (model: 1.864 V) | C1 of 8.84, 6.6 and 5.3 pF gave 1.863, 1.857 and 1.851 V, and 5.3 pF left 43 deg of CCM margin at RC low, so C1 stays 8.84 pF |
+| ce_start_max_on | at most 0.5 us | 0.56 us at ss, 5 mA, MODE low | a floor at INN during HOLD, a 10 us BIAS_OK hold-off, VC held through CE low |
+| ce_start_vout_drop | at most 1 % | 1.53 % at ff, 5 mA, MODE high | the same three |
+
+The following points are known and are not rows.
+
+- In DCM at 2.7 V the averaged loop's margin falls to 33 to 42 deg at 20 mA (section 7). In the model at ff and 2.7 V, steps to 20 and 40 mA dip by 12 to 14 mV and then overshoot by 4 to 7 mV before settling, as such a margin gives (a run outside the record, with the output averaged over a cycle). No transistor run covers these loads.
+- At ss and 5 mA the transistors' burst spacing had not settled in the steady window, so that corner's ripple (5.5 mV) includes a drift of the mean output. The last 50 us of the run give 2.5 mV.
+- The locked mode_cmp_threshold row names no corners, so it samples at tt only. The project row mode_cmp_threshold_corners holds the same limits at every corner.
+- The loop network, the error amplifier, the oscillator, the bias and the gate driver are simulated as schematics with estimated wire loads. Only pwm_cmp, mode_cmp and ramp are drawn.

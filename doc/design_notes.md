@@ -360,7 +360,7 @@ The model bench runs five decks (model/decks) at its corner before the model, th
 
 **Amplifier peaking missed.** Symptom: the one-pole amplifier gave VC/VOUT of 4.2 at 600 kHz where the compensator bench gave 7.4 (tt). Cause: the amplifier's own loop, closed through R3 and C3, peaks near 300 kHz. Fix: a second pole fitted to the simulated transfer with the measured unity-gain frequency kept.
 
-**Bursts twice as often as on transistors.** Symptom: at 5 mA and tt the model's bursts alternated 3 and 13 us apart, against one burst every 12.4 us on transistors, and its on-time was 339 ns against 428 ns. Cause: the ramp's current source is off while the oscillator is stopped, so the first ramp of a burst is slower (0.28 V/us against 0.37 V/us). Fix: the controller deck measures the first ramp's time to the crossing against a settled one (0.70 to 0.77), and the model uses that slope for the first cycle of every burst. The spacing is now 13.1 us.
+**Bursts twice as often as on transistors.** Symptom: at 5 mA and tt the model's bursts alternated 3 and 13 us apart, against one burst every 12.4 us on transistors, and its on-time was 339 ns against 428 ns. Cause: the ramp's switched current units are off while the oscillator is stopped, and at wake their channel charge kicks the mirror gate while the pedestal's foot turns on, so the first ramp of a burst is slower (0.28 V/us against 0.37 V/us at tt). Fix: the controller deck measures the first ramp's time to the crossing against a settled one (0.70 to 0.77), and the model uses that slope for the first cycle of every burst. The spacing is now 13.1 us.
 
 **Steady window opened before the bursts settled.** Symptom: the transistors' ripple at 5 mA and tt was 3.7 mV over 50 to 200 us, but 2.9 to 3.1 mV in every 25 us slice after 75 us, and the burst spacing fell from 13.4 to 12.4 us inside the window. Cause: the mean output was still rising by 0.5 mV in the first 25 us of the window. Fix: the steady window at light loads in automatic mode opens at 100 us and the run ends at 250 us.
 
@@ -382,18 +382,20 @@ Three points stay open. Both timing corners use the flow's one nominal extractio
 
 ## 11 Run times
 
-Each bench's run time in the clean-clone run of commit b10d55c is listed below (one ngspice thread a run, eight runs at once on 8 cores). The whole of .ci/run took 22 min 18 s of wall time and 151 CPU-minutes.
+Each bench's run time in the clean-clone run of commit 869628c is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 18 min 43 s of wall time and 120 CPU-minutes, and the ruby_burst configuration's spec check 1008 s of it.
 
 | Bench | Runs | Longest run | CPU in all |
 |---|---|---|---|
-| steady (5 mA and 0.5 mA with MODE high 200 or 130 us, 50 and 150 mA 130 us) | 12 | 383 s | 2970 s |
-| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 402 s | 2710 s |
-| mode (50 us) | 51 | 34 s | 1163 s |
-| release (450 us) | 3 | 363 s | 926 s |
-| step (150 us) | 3 | 277 s | 754 s |
-| floor (100 us) | 48 | 6 s | 186 s |
-| idle (400 us) | 1 | 133 s | 133 s |
-| osc_start | 3 | 14 s | 39 s |
-| ea_loop, gate_drv | 4 | 1 s | 4 s |
+| steady (light loads in automatic mode 250 us, others 130 us) | 12 | 347 s | 2342 s |
+| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 273 s | 2002 s |
+| mode (50 us) | 51 | 22 s | 839 s |
+| release (450 us) | 3 | 317 s | 773 s |
+| step (150 us) | 3 | 189 s | 517 s |
+| model (five block decks, then the model) | 6 | 32 s | 182 s |
+| floor (100 us) | 48 | 4 s | 150 s |
+| idle (400 us) | 1 | 87 s | 87 s |
+| flow (OpenROAD, two threads) | 1 | 54 s | 54 s |
+| osc_start | 3 | 10 s | 29 s |
+| ea_loop, gate_drv, logic | 5 | 1 s | 3 s |
 
-The three drawn blocks' configurations take under a minute each, with their DRC, LVS and extraction. Runs with MODE high are the slowest per microsecond, because the oscillator never stops.
+The three planted faults of ruby_burst took 69 s, and the three drawn blocks' configurations under a minute each, with their DRC, LVS and extraction. Runs with MODE high are the slowest per microsecond, because the oscillator never stops. `make records` takes about 3 minutes on 8 cores (nine model bench runs, then 288 points of the model).
