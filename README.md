@@ -16,7 +16,7 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 869628c, and the table was generated from its spec/values.csv files by scripts/corner_table.py. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations.
+The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 869628c, and the table was generated from its spec/values.csv files by scripts/corner_table.py. A second clean-clone run, of commit 0d1d765, gave the same spec/values.csv files. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ CE low resets the logic, opens the switch and cuts the bias, and VC keeps most o
 
 ## 4 Electrical characteristics
 
-The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 869628c, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from vref_pin_current down to mode_threshold_falling_3sigma are the project's own, and the last five come from the drawn blocks' own configurations. The three-sigma rows list the worse of mean less and mean plus three sigma.
+The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 869628c, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. A second clean-clone run, of commit 0d1d765, gave the same spec/values.csv files. Rows from vref_pin_current down to mode_threshold_falling_3sigma are the project's own, and the last five come from the drawn blocks' own configurations. The three-sigma rows list the worse of mean less and mean plus three sigma.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The model's ripple at 5 mA and tt is 2.97 mV against the transistors' 3.33 mV, a
 
 ## 5 Efficiency
 
-The efficiency below comes from the model at tt, from the record `make records` made at commit f72b688 (doc/records/efficiency.csv, which also holds ss and ff). It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
+The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `python3 -m model.records` wrote at commit f72b688 from the block parameters that `make records` had simulated at commit bf599ff with the same decks. The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
 
 ![efficiency](plots/efficiency.png)
 
