@@ -94,11 +94,7 @@ def run(main):
 
 def corner_value(name):
     """A corner's supply as the sign-off tool sets it, SIGNOFF_VDD or SIGNOFF_VDD18."""
-    text = os.environ.get(f"SIGNOFF_{name}", "")
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_{name} is not set") from None
+    return parameter(name)
 
 
 SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}

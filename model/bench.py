@@ -15,14 +15,6 @@ RIPPLE_LOAD = 5e-3
 EFFICIENCY_LOAD = 2e-3
 LIGHT_LOAD = 0.5e-3
 
-# Settling and window lengths. At 0.5 mA the bursts come about every 100 us
-# and forced PWM skips most pulses, so both need milliseconds.
-WINDOWS = {
-    RIPPLE_LOAD: (300e-6, 300e-6),
-    EFFICIENCY_LOAD: (400e-6, 600e-6),
-    LIGHT_LOAD: (1.0e-3, 2.0e-3),
-}
-
 
 def model_figures(corner):
     """The model's figures at one corner, from its parameters."""
@@ -31,20 +23,16 @@ def model_figures(corner):
     results["loop_pm_deg"] = margin["pm_deg"]
     results["loop_crossover_khz"] = margin["crossover_hz"] / 1e3
 
-    ripple = figures.steady(corner, RIPPLE_LOAD, 0, settle=WINDOWS[RIPPLE_LOAD][0],
-                            window=WINDOWS[RIPPLE_LOAD][1])
+    ripple = figures.steady(corner, RIPPLE_LOAD, 0)
     results["ripple_mv"] = ripple["ripple_mv"]
     results["vout_5ma_v"] = ripple["vout_v"]
     results["burst_spacing_5ma_us"] = ripple["burst_spacing_us"]
 
-    light = figures.steady(corner, EFFICIENCY_LOAD, 0, settle=WINDOWS[EFFICIENCY_LOAD][0],
-                           window=WINDOWS[EFFICIENCY_LOAD][1])
+    light = figures.steady(corner, EFFICIENCY_LOAD, 0)
     results["eff_2ma_pct"] = light["efficiency"].percent
 
-    automatic = figures.steady(corner, LIGHT_LOAD, 0, settle=WINDOWS[LIGHT_LOAD][0],
-                               window=WINDOWS[LIGHT_LOAD][1])
-    forced = figures.steady(corner, LIGHT_LOAD, 1, settle=WINDOWS[LIGHT_LOAD][0],
-                            window=WINDOWS[LIGHT_LOAD][1])
+    automatic = figures.steady(corner, LIGHT_LOAD, 0)
+    forced = figures.steady(corner, LIGHT_LOAD, 1)
     results["eff_500ua_auto_pct"] = automatic["efficiency"].percent
     results["eff_500ua_forced_pct"] = forced["efficiency"].percent
     results["pfm_gain_pts"] = results["eff_500ua_auto_pct"] - results["eff_500ua_forced_pct"]

@@ -2,7 +2,7 @@
 # converter.py  cycle-by-cycle model of the buck and its controller
 # ----------------------------------------------------------------------------
 import heapq
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import expm
@@ -43,7 +43,6 @@ class Record:
     wakes: list
     pulses: list
     running: list
-    states: dict = field(default_factory=dict)
 
 
 class Converter:
@@ -78,6 +77,9 @@ class Converter:
         self.pole = unity / amp.gain
         self._matrices = {}
         self._cache = {}
+        diode = params.diode
+        self.diode_lines = [diode.line(0.5 * (diode.current[k] + diode.current[k + 1]))
+                            for k in range(diode.current.size - 1)]
 
     # ------------------------------------------------------------------------
     # Circuit equations
@@ -192,12 +194,10 @@ class Converter:
     # Run
     # ------------------------------------------------------------------------
 
-    def run(self, load, t_end, x0=None, record_every=1):
+    def run(self, load, t_end, x0=None):
         """Step from t = 0 to t_end with load(t) in amperes."""
         p = self.p
         diode = p.diode
-        self.diode_lines = [diode.line(0.5 * (diode.current[k] + diode.current[k + 1]))
-                            for k in range(diode.current.size - 1)]
         corners = diode.current[1:-1]
 
         x = self.settled_state(load(0.0)) if x0 is None else x0.copy()
@@ -253,7 +253,6 @@ class Converter:
         if self.mode:
             wake(0.0)
 
-        count = 0
         while t < t_end:
             w = np.array([self.vin, load(t) + self.divider, 1.0])
             active = running or phase != IDLE
@@ -385,25 +384,21 @@ class Converter:
                 elif name == "heavy_clear":
                     heavy = False
 
-            count += 1
-            if count % record_every == 0 or kind is not None:
-                times.append(t)
-                vouts.append(self.output(x, w, phase, segment, clamped))
-                vcs.append(x[VC])
-                currents.append(x[IL])
-                charges.append(x[QIN])
-                vcaps.append(x[VCAP])
-                phases.append(PHASE_CODE[phase])
+            times.append(t)
+            vouts.append(self.output(x, w, phase, segment, clamped))
+            vcs.append(x[VC])
+            currents.append(x[IL])
+            charges.append(x[QIN])
+            vcaps.append(x[VCAP])
+            phases.append(PHASE_CODE[phase])
 
         if running:
             run_spans.append((run_start, t))
-        self.final = {"x": x, "phase": phase}
         return Record(time=np.array(times), vout=np.array(vouts), vc=np.array(vcs),
                       current=np.array(currents), charge=np.array(charges),
                       vcap=np.array(vcaps), phase=np.array(phases),
                       clock_rises=clock_rises,
-                      clock_falls=clock_falls, wakes=wakes, pulses=pulses, running=run_spans,
-                      states={"q_in": x[QIN], "x": x})
+                      clock_falls=clock_falls, wakes=wakes, pulses=pulses, running=run_spans)
 
     def _gate_off(self, t, schedule, cancel, pending_on):
         """Gate falls; a pulse shorter than the driver's skew never turns on."""

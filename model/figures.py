@@ -9,10 +9,8 @@ from scipy.interpolate import CubicSpline
 from measure import step as step_measure
 from measure import waveform
 from model import loop
-from model.converter import Converter
+from model.converter import DIODE, ON, PHASE_CODE, Converter
 from model.network import ParameterError
-
-ON_CODE, DIODE_CODE = 1, 2
 
 
 @dataclass
@@ -73,8 +71,8 @@ def efficiency(converter, record, iload, start, end):
     input_w = switch_w + gate_w + supply_w + divider_w
 
     current = record.current
-    on = (record.phase == ON_CODE).astype(float)
-    diode = (record.phase == DIODE_CODE).astype(float)
+    on = (record.phase == PHASE_CODE[ON]).astype(float)
+    diode = (record.phase == PHASE_CODE[DIODE]).astype(float)
     drop = p.diode.drop(np.maximum(current, 0.0))
     losses = {
         "switch": p.switch.ron * _interval_sum(record, on * current ** 2, start, end) / span,
@@ -91,12 +89,30 @@ def efficiency(converter, record, iload, start, end):
 # Steady state
 # ----------------------------------------------------------------------------
 
-def steady(params, iload, mode=0, vin=None, settle=300e-6, window=300e-6, seed=1):
+def windows(iload):
+    """Settling time and window length for a steady run at one load.
+
+    At 0.5 mA the bursts come about every 100 us and forced PWM skips most
+    pulses, so both need milliseconds.
+    """
+    if iload < 1e-3:
+        return 1.0e-3, 2.0e-3
+    if iload < 3e-3:
+        return 400e-6, 600e-6
+    if iload < 10e-3:
+        return 300e-6, 300e-6
+    return 200e-6, 100e-6
+
+
+def steady(params, iload, mode=0, vin=None, settle=None, window=None, seed=1):
     """Run to a settled state and measure a window that starts on a cycle.
 
     In pseudo-PFM the window runs from a burst's start to a later burst's
-    start, otherwise from one falling CLK edge to another.
+    start, otherwise from one falling CLK edge to another. Settling and
+    window default to those of windows().
     """
+    settle = windows(iload)[0] if settle is None else settle
+    window = windows(iload)[1] if window is None else window
     converter = Converter(params, vin=vin, mode=mode, seed=seed)
     record = converter.run(lambda t: iload, settle + window)
     wakes = [t for t in record.wakes if t >= settle]

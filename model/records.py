@@ -29,14 +29,6 @@ def corners(folder):
     return found
 
 
-def windows(iload):
-    if iload < 1e-3:
-        return 1.0e-3, 2.0e-3
-    if iload < 10e-3:
-        return 400e-6, 600e-6
-    return 200e-6, 100e-6
-
-
 # ----------------------------------------------------------------------------
 # One point each
 # ----------------------------------------------------------------------------
@@ -46,8 +38,7 @@ def efficiency_point(job):
     row = {"corner": name, "vin_v": vin, "iload_ma": iload * 1e3, "mode": mode}
     try:
         corner = params.load(folder)
-        settle, window = windows(iload)
-        result = figures.steady(corner, iload, mode, settle=settle, window=window)
+        result = figures.steady(corner, iload, mode)
         eff = result["efficiency"]
         row.update(eff_pct=eff.percent, vout_v=result["vout_v"], ripple_mv=result["ripple_mv"],
                    fsw_khz=result["fsw_khz"], burst_spacing_us=result["burst_spacing_us"],
