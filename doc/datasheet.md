@@ -31,7 +31,7 @@ A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and s
 
 ### 3.2 Pseudo-PFM
 
-In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. The ramp's current source is off while the oscillator is stopped. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within a few nanoseconds. At 5 mA and 3.6 V each burst is a single cycle of about 0.43 us on-time, repeated every 12 to 13 us. The mode threshold is 14 to 25 % of the sawtooth's swing over corners and mismatch (section 9).
+In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. The ramp's current source is off while the oscillator is stopped. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within a few nanoseconds. At 5 mA and 3.6 V each burst is a single cycle of about 0.43 us on-time, repeated every 12 to 13 us (steady bench at tt, sign-off run of section 4). The mode threshold is 14 to 25 % of the sawtooth's swing over corners and mismatch (section 9).
 
 VC has a floor a little below the mode threshold (about 0.69 of it above VLO), so a falling load or a rising battery cannot wind it far down.
 
@@ -94,7 +94,7 @@ The model's ripple at 5 mA and tt is 2.97 mV against the transistors' 3.33 mV, a
 
 ## 5 Efficiency
 
-The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `python3 -m model.records` wrote at commit f72b688 from the block parameters that `make records` had simulated at commit bf599ff with the same decks. The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
+The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `python3 -m model.records` wrote at commit 3d9d8be from the block parameters that `make records` had simulated at commit bf599ff with the same decks. The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
 
 ![efficiency](plots/efficiency.png)
 
@@ -105,7 +105,7 @@ The table gives the model's efficiency at the three supplies in automatic mode, 
 | 0.5 | 88.6 | 84.8 | 78.8 | 62.6 |
 | 1 | 90.9 | 87.6 | 82.6 | 78.1 |
 | 2 | 92.1 | 89.1 | 84.6 | 82.4 |
-| 5 | 92.8 | 90.0 | 85.9 | 88.4 |
+| 5 | 92.8 | 90.0 | 85.9 | 88.3 |
 | 10 | 93.2 | 90.3 | 86.3 | 90.1 |
 | 20 | 93.4 | 90.5 | 86.5 | 90.7 |
 | 50 | 92.9 | 90.4 | 86.7 | 90.4 |
@@ -114,12 +114,12 @@ The table gives the model's efficiency at the three supplies in automatic mode, 
 
 ## 6 Model against transistors
 
-The table below puts the model beside the transistors at each corner's own VIN. The transistor figures come from the same sign-off run as section 4. The model figures come from the record of section 5 (steady state after 200 to 1000 us, and the load step from 5 to 100 mA in 1 us), so they do not depend on the transistor benches' start. The burst spacing on transistors is the last spacing in the steady window.
+The table below puts the model beside the transistors at each corner's own VIN. The transistor figures come from the same sign-off run as section 4. The model figures come from the record of section 5 (steady state after 200 to 1000 us, the same windows as the model bench's, and the load step from 5 to 100 mA in 1 us), so they do not depend on the transistor benches' start. The burst spacing on transistors is the last spacing in the steady window.
 
 | Figure | Corner | Transistors | Model | Error |
 |---|---|---|---|---|
 | VOUT at 5 mA (V) | tt | 1.7997 | 1.7997 | +0 % |
-| ripple at 5 mA (mV) | tt | 3.33 | 2.99 | -10 % |
+| ripple at 5 mA (mV) | tt | 3.33 | 2.97 | -11 % |
 | burst spacing at 5 mA (us) | tt | 12.5 | 13.1 | +5 % |
 | VOUT at 50 mA (V) | tt | 1.8001 | 1.7997 | -0 % |
 | VOUT at 150 mA (V) | tt | 1.8019 | 1.7997 | -0 % |
@@ -127,15 +127,15 @@ The table below puts the model beside the transistors at each corner's own VIN. 
 | undershoot, 5 to 100 mA (mV) | tt | 36.8 | 36.1 | -2 % |
 | recovery, 5 to 100 mA (us) | tt | 0.0 | 0.0 |  |
 | VOUT at 5 mA (V) | ss | 1.8006 | 1.7999 | -0 % |
-| ripple at 5 mA (mV) | ss | 5.49 | 5.63 | +3 % |
-| burst spacing at 5 mA (us) | ss | 21.4 | 52.0 | +143 % |
+| ripple at 5 mA (mV) | ss | 5.49 | 5.31 | -3 % |
+| burst spacing at 5 mA (us) | ss | 21.4 | 51.2 | +139 % |
 | VOUT at 50 mA (V) | ss | 1.7981 | 1.7998 | +0 % |
 | VOUT at 150 mA (V) | ss | 1.7992 | 1.7999 | +0 % |
 | switching frequency at 150 mA (kHz) | ss | 529.7 | 525.6 | -1 % |
 | undershoot, 5 to 100 mA (mV) | ss | 64.1 | 72.4 | +13 % |
 | recovery, 5 to 100 mA (us) | ss | 49.7 | 52.9 | +6 % |
 | VOUT at 5 mA (V) | ff | 1.7973 | 1.7971 | -0 % |
-| ripple at 5 mA (mV) | ff | 9.54 | 8.28 | -13 % |
+| ripple at 5 mA (mV) | ff | 9.54 | 8.26 | -13 % |
 | burst spacing at 5 mA (us) | ff | 40.8 | 37.3 | -9 % |
 | VOUT at 50 mA (V) | ff | 1.7979 | 1.7973 | -0 % |
 | VOUT at 150 mA (V) | ff | 1.7972 | 1.7971 | -0 % |
@@ -143,7 +143,7 @@ The table below puts the model beside the transistors at each corner's own VIN. 
 | undershoot, 5 to 100 mA (mV) | ff | 12.4 | 3.0 | -75 % |
 | recovery, 5 to 100 mA (us) | ff | 0.0 | 0.0 |  |
 
-Two figures disagree by far more than the others. At ss and 5 mA the transistors' bursts hold several cycles and their spacing had not settled inside the window (9.6 to 98 us apart in that run), while the model's bursts come every 52 us with the same ripple. At ff the undershoot is small in both (12.4 and 3.0 mV), because at 5.5 V a load of 100 mA still sits close to the mode threshold, and the difference lies in how soon the first cycles come after the step.
+Two figures disagree by far more than the others. At ss and 5 mA the transistors' bursts hold several cycles and their spacing had not settled inside the window (9.6 to 98 us apart in that run), while the model's bursts come every 51 us with about the same ripple. At ff the undershoot is small in both (12.4 and 3.0 mV), because at 5.5 V a load of 100 mA still sits close to the mode threshold, and the difference lies in how soon the first cycles come after the step.
 
 ## 7 Loop stability
 
@@ -196,7 +196,7 @@ The mode threshold was simulated on 16 fixed-seed mismatch samples at each corne
 
 ## 10 Supply current
 
-The blocks and their supply currents between bursts are listed below.
+The blocks and their supply currents between bursts are listed below. Each block's current comes from a `signoff sim` run of the bench named beside it, made while that block was designed, on its schematic.
 
 | Block | Circuit | Supply current at 3.6 V, 27 C |
 |---|---|---|
@@ -210,11 +210,11 @@ The blocks and their supply currents between bursts are listed below.
 | gate_drv | ratioed level shifter, five-stage taper, 21 mm power pfet | leakage only |
 | ruby_ctrl | 7 sky130_fd_sc_hd cells (9 with the flow's tie cells) | leakage only |
 
-The converter's supply current between bursts is 17.3 uA at tt (idle bench, VIN, PVIN and VDD18 together). With the oscillator running and the switch not toggling, the controller draws 57 uA (model bench, controller deck, tt), and every switch cycle takes 129 pC of gate charge from PVIN.
+The converter's supply current between bursts is 17.3 uA at tt (idle bench, VIN, PVIN and VDD18 together). With the oscillator running and the switch not toggling, the controller draws 57 uA (model bench, controller deck, tt, sign-off run of section 4), and every switch cycle takes 129 pC of gate charge from PVIN.
 
 ## 11 Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparators' noise is an estimate. Each comparator's output noise was integrated from 1 kHz to 100 MHz by .noise at its trip point and referred to its input by its gain at 1 kHz (model bench, small_signal deck). The model draws a seeded Gaussian of that size once a cycle. The estimates are listed below.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparators' noise is an estimate. Each comparator's output noise was integrated from 1 kHz to 100 MHz by .noise at its trip point and referred to its input by its gain at 1 kHz (model bench, small_signal deck, sign-off run of section 4). The model draws a seeded Gaussian of that size once a cycle. The estimates are listed below.
 
 | Corner | VIN (V) | pwm_cmp (uV rms) | mode_cmp (uV rms) |
 |---|---|---|---|
@@ -229,7 +229,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ruby_ctrl holds the PWM latch (set at the falling CLK edge, cleared by PWM_OFF, clear dominant), the burst gate OSC_EN (set at once by HEAVY or MODE, cleared at a rising CLK edge) and the reset from CE and BIAS_OK. It is verified in Icarus by a self-checking testbench of 2655 checks around a behavioural model of the analog side, and by a reset test that starts 32 copies with unknown registers, one for each input state (logic bench, design notes section 10). Both found no failure and no unknown output in the sign-off run.
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (flow bench), on a 40.0 by 40.8 um die. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V). The results after routing are listed below.
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (flow bench), on a 40.0 by 40.8 um die. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V). The results after routing, from the flow bench of the sign-off run of section 4, are listed below.
 
 | Figure | Value |
 |---|---|

@@ -334,7 +334,7 @@ The lowest unity-gain bandwidth, 2.49 MHz at ff_rc_high, is under the plan's 3 M
 
 The model (model/) steps the converter in time with the oscillator gated exactly as ruby_ctrl gates it. The state holds the inductor current, the output capacitor's voltage behind its ESR and ESL, the voltages across C1, C2 and C3, the amplifier's two stages and the charge taken from VIN. Between events the circuit is linear in each of three phases (switch on, diode conducting on one segment of its piecewise curve, both off), so every step is an exact matrix exponential. The events are the CLK edges, the PWM comparator's crossing of RAMP over VC plus its offset and delay, the switch's delayed edges, the inductor current reaching zero, the diode's segment corners, the mode comparator's trips with their hysteresis and delay, and the VC floor.
 
-The amplifier has the measured DC gain and unity-gain frequency and a second pole. The pole is fitted to the simulated VC/VOUT of the amplifier in its network between 1 kHz and 1.5 MHz, because the amplifier's own loop through R3 and C3 peaks near 300 kHz, which a one-pole amplifier misses by a factor of 1.7. The fitted transfer is within 12 to 16 % of the simulated one up to 1.5 MHz. The loop network's eight elements are fitted to its three simulated admittances below 10 MHz. The VC floor acts on the first stage, as it does in the circuit, and holds it while the amplifier would pull it lower.
+The amplifier has the measured DC gain and unity-gain frequency and a second pole. The pole is fitted to the simulated VC/VOUT of the amplifier in its network between 1 kHz and 1.5 MHz, because the amplifier's own loop through R3 and C3 peaks near 300 kHz, which a one-pole amplifier misses by a factor of 1.7. The fitted transfer is within 12 to 16 % of the simulated one up to 1.5 MHz (model bench at tt, ss and ff with VIN 2.7 and 3.6 V, clean-clone run of 869628c). The loop network's eight elements are fitted to its three simulated admittances below 10 MHz. The VC floor acts on the first stage, as it does in the circuit, and holds it while the amplifier would pull it lower.
 
 The loop's phase margin does not use the fitted amplifier. It takes the simulated VC/VOUT, the modulator gain of the ramp's simulated swing, the averaged plant with the measured switch resistance and diode (Vorperian's reduced-order model in DCM, as given by Erickson and Maksimovic, Fundamentals of Power Electronics, chapter 15), and the PWM comparator's and driver's delay.
 
@@ -342,7 +342,7 @@ Efficiency is output power over input power between two like instants (the start
 
 ### 9.2 Parameters
 
-The model bench runs five decks (model/decks) at its corner before the model, through the sign-off tool's header and netlist, with pwm_cmp, mode_cmp and ramp extracted. Each corner takes about 30 s on one core, 17 s of it in ngspice. The parameters are listed below.
+The model bench runs five decks (model/decks) at its corner before the model, through the sign-off tool's header and netlist, with pwm_cmp, mode_cmp and ramp extracted. Each corner takes about 30 s on one core, 17 s of it in ngspice (clean-clone run of 869628c). The parameters are listed below.
 
 | Deck | Parameters |
 |---|---|
@@ -354,29 +354,29 @@ The model bench runs five decks (model/decks) at its corner before the model, th
 
 ### 9.3 Failures met and fixed
 
-**Slow matrix exponentials.** Symptom: 300 us of converter took 3 s, nearly all of it in scipy's expm. Cause: the threaded BLAS woke its threads for every 10 by 10 product. Fix: the package sets one BLAS thread before numpy loads, which made each expm 200 times faster.
+**Slow matrix exponentials.** Symptom: 300 us of converter took 3 s (the synthetic corner of the model's tests), nearly all of it in scipy's expm. Cause: the threaded BLAS woke its threads for every 10 by 10 product. Fix: the package sets one BLAS thread before numpy loads, which made each expm 200 times faster.
 
 **Floor as a projection.** Symptom: with VC pushed back onto the floor after each step, FB moved a few millivolts per step while VC was held. Cause: the projection moved charge through C2 that the circuit never moves. Fix: the floor is a phase of its own, in which the first stage is held and the network's capacitors charge only through their resistors.
 
-**Amplifier peaking missed.** Symptom: the one-pole amplifier gave VC/VOUT of 4.2 at 600 kHz where the compensator bench gave 7.4 (tt). Cause: the amplifier's own loop, closed through R3 and C3, peaks near 300 kHz. Fix: a second pole fitted to the simulated transfer with the measured unity-gain frequency kept.
+**Amplifier peaking missed.** Symptom: the one-pole amplifier gave VC/VOUT of 4.2 at 600 kHz where the compensator bench gave 7.4 (model bench, tt and 3.6 V, a `signoff sim` run of commit a29d711). Cause: the amplifier's own loop, closed through R3 and C3, peaks near 300 kHz. Fix: a second pole fitted to the simulated transfer with the measured unity-gain frequency kept.
 
-**Bursts twice as often as on transistors.** Symptom: at 5 mA and tt the model's bursts alternated 3 and 13 us apart, against one burst every 12.4 us on transistors, and its on-time was 339 ns against 428 ns. Cause: the ramp's switched current units are off while the oscillator is stopped, and at wake their channel charge kicks the mirror gate while the pedestal's foot turns on, so the first ramp of a burst is slower (0.28 V/us against 0.37 V/us at tt). Fix: the controller deck measures the first ramp's time to the crossing against a settled one (0.70 to 0.77), and the model uses that slope for the first cycle of every burst. The spacing is now 13.1 us.
+**Bursts twice as often as on transistors.** Symptom: at 5 mA and tt the model's bursts alternated 3 and 13 us apart, against one burst every 12.4 us on transistors, and its on-time was 339 ns against 428 ns (model on the parameters of a `signoff sim` run of a29d711, transistors from the clean-clone run of 7bd5012). Cause: the ramp's switched current units are off while the oscillator is stopped, and at wake their channel charge kicks the mirror gate while the pedestal's foot turns on, so the first ramp of a burst is slower (0.28 V/us against 0.37 V/us at tt). Fix: the controller deck measures the first ramp's time to the crossing against a settled one (0.70 to 0.77), and the model uses that slope for the first cycle of every burst. The spacing is now 13.1 us (clean-clone run of 869628c).
 
-**Steady window opened before the bursts settled.** Symptom: the transistors' ripple at 5 mA and tt was 3.7 mV over 50 to 200 us, but 2.9 to 3.1 mV in every 25 us slice after 75 us, and the burst spacing fell from 13.4 to 12.4 us inside the window. Cause: the mean output was still rising by 0.5 mV in the first 25 us of the window. Fix: the steady window at light loads in automatic mode opens at 100 us and the run ends at 250 us.
+**Steady window opened before the bursts settled.** Symptom: in the clean-clone run of 7bd5012 the transistors' ripple at 5 mA and tt was 3.7 mV over 50 to 200 us, but 2.9 to 3.1 mV in every 25 us slice after 75 us, and the burst spacing fell from 13.4 to 12.4 us inside the window. Cause: the mean output was still rising by 0.5 mV in the first 25 us of the window. Fix: the steady window at light loads in automatic mode opens at 100 us and the run ends at 250 us.
 
 ## 10 Logic
 
 ### 10.1 Verification
 
-ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (verif/, the logic bench). The testbench places the logic in a behavioural model of the analog side: a 590 kHz oscillator that stops with CLK high and restarts 150 ns after OSC_EN, a 0.3 to 0.9 V ramp, a PWM comparator with 25 ns of delay and a mode comparator that trips 18 % of the swing above the valley. It drives VC, MODE, CE and BIAS_OK through PWM at several duties, VC above the peak and below the valley, pseudo-PFM entry and exit, MODE changes, half-biased starts with leaked comparator outputs, and CE and BIAS_OK in several orders. After every event the outputs are compared with a reference model of the described behaviour, and the on-time of every cycle must agree with the ramp crossing plus the comparator delay within 3 ns. The testbench makes 2655 checks in 0.3 s. The reset test starts 32 copies of the logic with unknown registers, one for each state of the other inputs, asserts and releases the reset, and counts outputs that remain unknown (64 vectors).
+ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (verif/, the logic bench). The testbench places the logic in a behavioural model of the analog side: a 590 kHz oscillator that stops with CLK high and restarts 150 ns after OSC_EN, a 0.3 to 0.9 V ramp, a PWM comparator with 25 ns of delay and a mode comparator that trips 18 % of the swing above the valley. It drives VC, MODE, CE and BIAS_OK through PWM at several duties, VC above the peak and below the valley, pseudo-PFM entry and exit, MODE changes, half-biased starts with leaked comparator outputs, and CE and BIAS_OK in several orders. After every event the outputs are compared with a reference model of the described behaviour, and the on-time of every cycle must agree with the ramp crossing plus the comparator delay within 3 ns. The testbench makes 2655 checks in 0.3 s (logic bench, clean-clone run of 869628c). The reset test starts 32 copies of the logic with unknown registers, one for each state of the other inputs, asserts and releases the reset, and counts outputs that remain unknown (64 vectors).
 
 **Wake lost at reset release.** Symptom: with MODE or HEAVY already high as CE and BIAS_OK ended the reset, OSC_EN stayed low in RTL simulation, so a start in forced PWM never began (20 failed checks). Cause: the OSC_EN flop was set by an edge of HEAVY or MODE, and a level already high at release gives none. The synthesised flop (dfbbp_1) sets on the level, so the netlist of the whole-circuit runs was right. Fix: the set is gated by the reset, which gives the edge at release. Yosys gives the same cells.
 
 ### 10.2 Implementation
 
-The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. Synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. The hold figure is the BIAS_OK removal check on the PWM latch.
+The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 869628c, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. The hold figure is the BIAS_OK removal check on the PWM latch.
 
-**Clock shape lost after global routing.** Symptom: every SDC from global routing on had the clock at 50 % duty, and the final setup slack read 1.31 ns. Cause: the flow's reference-SDC step re-creates the clock without its waveform. Fix: the SDC is read again after global routing.
+**Clock shape lost after global routing.** Symptom: every SDC from global routing on had the clock at 50 % duty, and the final setup slack read 1.31 ns (`make flow` on an earlier cut of the flow script). Cause: the flow's reference-SDC step re-creates the clock without its waveform. Fix: the SDC is read again after global routing.
 
 Three points stay open. Both timing corners use the flow's one nominal extraction. The windows of HEAVY, MODE, CE and BIAS_OK against CLK are assumed (0 to 700 ns after the falling edge), and the four hold buffers come from that assumption. HEAVY falls asynchronously to CLK, so the OSC_EN flop's recovery at a rising CLK edge is met only inside the assumed window, and a fall close to the edge can leave it metastable for a moment. The oscillator then stops at that edge or runs one more cycle, and both are safe.
 
