@@ -46,10 +46,9 @@ flow:
 	bash flow/run.sh build/flow
 
 # Whole converter at the typical corner
-tt: logic
-	signoff sim $(CONFIG) steady --corner tt --at iload=5m,50m,150m
-	signoff sim $(CONFIG) step --corner tt
-	signoff sim $(CONFIG) idle --corner tt
+# Each row is judged at its own loads, with the drawn blocks extracted.
+tt: logic layout
+	signoff sim $(CONFIG) steady step idle --corner tt
 
 # Crossings of the ranges, outside sign-off
 # Each block's shortest bench and the whole converter at 5 and 150 mA run at

@@ -37,7 +37,7 @@ Cbias       ib           0            1p
 * Amplifier in its network
 * ---------------------------------------------------------------------------
 
-Xamp        vin 0 vdd18 ib vref inn vc hold vlo mode  error_amp
+Xamp        vin 0 vdd18 ib vref inn vc hold vlo mode vc  error_amp
 Xnetwork    vout fb vc 0               loop_filter
 
 * both comparator inputs, until their cells are instantiated here

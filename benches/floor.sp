@@ -39,7 +39,7 @@ ROUT       vout_src    vout        10m
 
 XBIAS      vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
 XFILT      vout fb vc 0 loop_filter
-XEA        vin 0 vdd18 ib_ea vref fb vc hold vlo mode error_amp
+XEA        vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc error_amp
 XRAMP      vin 0 vdd18 ib_ramp osc_en clk ramp vlo ramp
 XPWM       vin 0 vdd18 ib_pwm osc_en ramp vc pwm_off pwm_cmp
 XMODE      vin 0 vdd18 ib_mode vc vlo heavy mode_cmp

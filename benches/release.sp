@@ -1,9 +1,19 @@
-release: load release from 100 to 5 mA
+release: load release from a running load to a light one
 * ----------------------------------------------------------------------------
-* release.sp  load release from 100 to 5 mA
+* release.sp  load release from a running load to a light one
 * ----------------------------------------------------------------------------
-.param start_load = 100m
+.param load_high = 100m
+.param load_low = 5m
+.param release = 60u
+.param span = 450u
+.param start_load = {load_high}
 .include benches/converter.inc
+
+* measurement windows
+.csparam release = {release}
+.csparam before = {release - 20u}
+.csparam late = {release + 100u}
+.csparam span = {span}
 
 * pins and load
 VCE   ce_src 0 {vdd18}
@@ -11,20 +21,21 @@ RCE   ce_src ce 1k
 VMODE mode_src 0 0
 RMODE mode_src mode 1k
 * the load ramps in over 1 us, so the board ESL sees no step at t = 0
-ILOAD vout 0 pwl(0 0 1u 100m 60u 100m 61u 5m)
+ILOAD vout 0 pwl(0 0 1u {load_high} {release} {load_high} {release + 1u} {load_low})
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo)
-tran 5n 450u 0 20n
-meas tran vout_pre_v avg v(vout) from=40u to=60u
-meas tran vout_max_v max v(vout) from=60u to=450u
-meas tran vout_min_v min v(vout) from=60u to=450u
-meas tran vc_min_v min v(xdut.vc) from=60u to=450u
-meas tran vlo_v avg v(xdut.vlo) from=60u to=450u
+save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on)
+tran 5n $&span 0 20n
+meas tran vout_pre_v avg v(vout) from=$&before to=$&release
+meas tran vout_max_v max v(vout) from=$&release to=$&span
+meas tran vout_min_v min v(vout) from=$&release to=$&span
+meas tran vout_late_v max v(vout) from=$&late to=$&span
+meas tran vc_min_v min v(xdut.vc) from=$&release to=$&span
+meas tran vlo_v avg v(xdut.vlo) from=$&release to=$&span
 let vc_floor_mv = (vc_min_v - vlo_v)*1e3
 echo "vc_floor_mv = $&vc_floor_mv"
-wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo)
+wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on)
 .endc
 .end

@@ -2,7 +2,7 @@
 * error_amp.spice  folded-cascode error amplifier with VC floor
 * ---------------------------------------------------------------------------
 
-.subckt error_amp VIN GND VDD18 IB INP INN VC HOLD VLO MODE
+.subckt error_amp VIN GND VDD18 IB INP INN VC HOLD VLO MODE SENSE
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -90,23 +90,25 @@ XRZERO    stage1      compensate  GND              sky130_fd_pr__res_high_po    
 * 0.69 of the mode trip; with MODE high two against three balance about
 * 40 mV below VLO, so forced PWM can still skip pulses. Fingers and tails are
 * the mode comparator's own units, so the floor follows the trip over corners.
+* The A gates read VC on their own wire (SENSE), where a bench can break the
+* floor loop.
 XMPFTA    float_auto  IB          VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMPFTF    float_forced IB         VIN         VIN  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 XMPFAD1   float_auto  float_auto  float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFAA1   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA1   auto_a      SENSE       float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFAB1   auto_b      VLO         float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFAA2   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFAA3   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA2   auto_a      SENSE       float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA3   auto_a      SENSE       float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFAB2   auto_b      VLO         float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFAA4   auto_a      VC          float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFAA4   auto_a      SENSE       float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFAD2   float_auto  float_auto  float_auto  float_auto  sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 XMPFFD1   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFFB1   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFFA1   forced_a    VC          float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFA1   forced_a    SENSE       float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFFB2   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPFFA2   forced_a    VC          float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFFA2   forced_a    SENSE       float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFFB3   forced_b    VLO         float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFFD2   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet_g5v0d10v5 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -115,22 +117,22 @@ XMPFFD2   float_forced float_forced float_forced float_forced sky130_fd_pr__pfet
 * floor adds nothing to the integrator.
 XMNFAB    auto_b      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNFAA    auto_a      auto_b      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMNFAX    auto_a      auto_a      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFAX    auto_a      auto_a      GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=1 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNFFB    forced_b    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNFFA    forced_a    forced_b    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=8 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMNFFX    forced_a    forced_a    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMNFFX    forced_a    forced_a    GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=1 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * In operation a copy of the excess sinks from stage1, which lifts VC. The
 * floor acts inside the amplifier because the common-source nfet can sink
 * milliamperes once the first stage saturates, more than any clamp at VC.
 * W = 2 keeps this local loop well damped.
-XMNFAS    stage1      auto_a      auto_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMNFFS    stage1      forced_a    forced_on   GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNFAS    stage1      auto_a      auto_on     GND  sky130_fd_pr__nfet_g5v0d10v5 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFFS    stage1      forced_a    forced_on   GND  sky130_fd_pr__nfet_g5v0d10v5 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * During HOLD a copy twice as strong takes the hold push. It parks VC at the
 * automatic floor in either mode, so forced PWM restarts near light-load
 * duty instead of below the valley.
-XMNFAH    stage1      auto_a      auto_hold   GND  sky130_fd_pr__nfet_g5v0d10v5 l=2 w=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNFAH    stage1      auto_a      auto_hold   GND  sky130_fd_pr__nfet_g5v0d10v5 l=1 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNFAK    auto_hold   HOLD        GND         GND  sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * mode select

@@ -5,7 +5,7 @@
 
 XBIAS  VIN GND VDD18 IBIAS CE ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
 XFILT  VOUT fb vc GND loop_filter
-XEA    VIN GND VDD18 ib_ea VREF fb vc hold vlo MODE error_amp
+XEA    VIN GND VDD18 ib_ea VREF fb vc hold vlo MODE vc error_amp
 XOSC   VIN GND VDD18 ib_osc VREF osc_en clk osc
 XRAMP  VIN GND VDD18 ib_ramp osc_en clk ramp vlo ramp
 XPWM   VIN GND VDD18 ib_pwm osc_en ramp vc pwm_off pwm_cmp

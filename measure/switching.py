@@ -79,9 +79,13 @@ def measure(columns, vdd18, start, end):
     figures = {"duty_pct": duty_pct(time, columns["v(gate_on)"], half, start, end)}
 
     # A burst of one cycle has no period; the frequency is printed only where
-    # the oscillator runs for three periods or more at a stretch.
-    if running_periods(rises, enable).size >= 3:
+    # the oscillator runs for three periods or more at a stretch. A median
+    # hides a single false pulse, so the extremes are printed beside it.
+    periods = running_periods(rises, enable)
+    if periods.size >= 3:
         figures["fsw_khz"] = frequency_khz(rises, enable)
+        figures["period_min_us"] = 1e6 * float(periods.min())
+        figures["period_max_us"] = 1e6 * float(periods.max())
     else:
         print("note: no run of three clock periods; fsw_khz not printed", file=sys.stderr)
 

@@ -59,6 +59,27 @@ def test_factor_of_two_and_swapped_edge_are_seen():
     assert figures["duty_pct"] == pytest.approx(70.0, abs=0.3)
 
 
+def false_pulse(columns, at):
+    """An extra 60 ns CLK pulse at at, inside a period, as a false reset gives."""
+    time, clk = columns["time"], columns["v(clk)"].copy()
+    clk[(time >= at) & (time < at + 60e-9)] = VDD18
+    return dict(columns, **{"v(clk)": clk})
+
+
+def test_period_extremes_show_a_false_pulse():
+    period = 1e6 / 600e3
+    figures = switching.measure(false_pulse(converter(600e3, 0.3), 50.5e-6), VDD18, 10e-6, 90e-6)
+    assert figures["fsw_khz"] == pytest.approx(600.0, rel=2e-3)
+    assert figures["period_min_us"] < 0.7 * period
+    assert figures["period_max_us"] == pytest.approx(period, rel=2e-3)
+
+
+def test_period_extremes_of_a_clean_clock():
+    figures = switching.measure(converter(300e3, 0.3), VDD18, 10e-6, 90e-6)
+    assert figures["period_min_us"] == pytest.approx(1e3 / 300, rel=2e-3)
+    assert figures["period_max_us"] == pytest.approx(1e3 / 300, rel=2e-3)
+
+
 def test_gaps_do_not_count_as_periods():
     bursts = [(5e-6, 15e-6), (40e-6, 50e-6), (90e-6, 100e-6)]
     figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)

@@ -42,7 +42,7 @@ Rgate       gate_src     gate_on      1k
 
 Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok  bias
 Xfilt       vout fb vc 0                                   loop_filter
-Xea         vin 0 vdd18 ib_ea vref fb vc hold vlo mode     error_amp
+Xea         vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc     error_amp
 Xosc        vin 0 vdd18 ib_osc vref osc_en clk             osc
 Xramp       vin 0 vdd18 ib_ramp osc_en clk ramp vlo        ramp
 Xpwm        vin 0 vdd18 ib_pwm osc_en ramp vc pwm_off      pwm_cmp

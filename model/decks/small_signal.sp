@@ -44,7 +44,7 @@ Vmode       mode_src     0            0
 Rmode       mode_src     mode         1k
 
 Xfilt       vout fb vc 0                                loop_filter
-Xea         vin 0 vdd18 ib_ea vref fb vc hold vlo mode  error_amp
+Xea         vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc  error_amp
 Cwire_vc    vc           0            30f
 Cwire_fb    fb           0            20f
 

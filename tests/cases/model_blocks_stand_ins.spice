@@ -16,7 +16,7 @@ R4          FB           VC           2meg
 * Amplifier: 1 mS into 10 MOhm and 160 pF, VC rising with INP
 * ----------------------------------------------------------------------------
 
-.subckt error_amp VIN GND VDD18 IB INP INN VC HOLD VLO MODE
+.subckt error_amp VIN GND VDD18 IB INP INN VC HOLD VLO MODE SENSE
 Gamp        GND          VC           INP INN      1m
 Rout        VC           GND          10meg
 Cout        VC           GND          160p
