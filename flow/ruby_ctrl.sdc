@@ -36,7 +36,7 @@ set_input_transition 1.0 $inputs
 set_load             0.05 $outputs
 
 # ----------------------------------------------------------------------------
-# Input windows
+# PWM_OFF window
 # ----------------------------------------------------------------------------
 # The ramp resets from the rising CLK edge. With VC clear of the valley,
 # pwm_cmp releases PWM_OFF within 40 ns (its own delay is 20 to 37 ns over
@@ -46,12 +46,16 @@ set_load             0.05 $outputs
 set_input_delay -clock clk -max 40.0 [get_ports pwm_off]
 set_input_delay -clock clk -min 15.0 [get_ports pwm_off]
 
-# HEAVY, MODE, CE and BIAS_OK have no phase relation to CLK. They are placed
-# in the half period after the pulse, so recovery and removal are timed
-# against both edges with a budget of about 0.7 us.
-set async_inputs [get_ports {heavy mode ce bias_ok}]
-set_input_delay -clock clk -clock_fall -max 700.0 $async_inputs
-set_input_delay -clock clk -clock_fall -min 0.0   $async_inputs
+# ----------------------------------------------------------------------------
+# Asynchronous inputs
+# ----------------------------------------------------------------------------
+# HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK, so they are
+# false paths. They reach the registers only through asynchronous sets and
+# clears. A set of OSC_EN that ends next to a rising edge stops the burst at
+# that edge or the next, and both are correct. A clear of the PWM latch ends
+# only while OSC_EN is low and CLK is high, and the next falling edge waits
+# for OSC_EN to rise and the oscillator to restart, a few ns later.
+set_false_path -from [get_ports {heavy mode ce bias_ok ov}]
 
 # ----------------------------------------------------------------------------
 # Output budgets

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 yosys -import
 set liberty $::env(LIBERTY)
+set out     [expr {[info exists ::env(LOGIC_OUT)] ? $::env(LOGIC_OUT) : "build/logic"}]
 
 # read_verilog is used in place of read_slang, because slang refuses a flop
 # with both an asynchronous set and an asynchronous reset.
@@ -12,5 +13,5 @@ dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow*
 opt_clean
 stat -liberty $liberty
-write_verilog -noattr build/logic/ruby_ctrl_gl.v
-write_json build/logic/ruby_ctrl.json
+write_verilog -noattr $out/ruby_ctrl_gl.v
+write_json $out/ruby_ctrl.json

@@ -8,13 +8,18 @@ module ruby_ctrl_tb;
     localparam real PERIOD_NS     = 1694.9;
     localparam real CLK_HIGH_NS   = 60.0;
     localparam real LOW_NS        = PERIOD_NS - CLK_HIGH_NS;
-    localparam real RESTART_NS    = 150.0;
+    localparam real RESTART_NS    = 3.0;
     localparam real VALLEY        = 0.3;
     localparam real PEAK          = 0.9;
     localparam real PWM_DELAY_NS  = 25.0;
+    localparam real FAST_DELAY_NS = 25.5;
+    localparam real SLOW_DELAY_NS = 61.5;
     localparam real MODE_TRIP     = VALLEY + 0.18 * (PEAK - VALLEY);
     localparam real MODE_HYST     = 0.004;
     localparam real MODE_DELAY_NS = 150.0;
+    localparam real OV_TRIP       = 1.828;
+    localparam real OV_HYST       = 0.004;
+    localparam real OV_DELAY_NS   = 500.0;
     localparam real SETTLE_NS     = 0.1;
     localparam real ON_TOLERANCE  = 3.0;
     localparam int  SHOWN_FAILS   = 100;
@@ -23,9 +28,18 @@ module ruby_ctrl_tb;
     // Stimulus, model and logic
     // ------------------------------------------------------------------------
     real  vc;
+    real  vout;
+    real  pwm_delay;
     logic ce;
     logic bias_ok;
     logic mode;
+
+    // HEAVY and OV can be driven by the bench, to place their edges to the
+    // nanosecond
+    logic override_heavy;
+    logic heavy_value;
+    logic override_ov;
+    logic ov_value;
 
     // While the bias is absent the comparators' outputs are set by leakage,
     // and the oscillator's state is not known, so these can be forced.
@@ -37,11 +51,13 @@ module ruby_ctrl_tb;
     logic model_clk;
     logic model_pwm_off;
     logic model_heavy;
+    logic model_ov;
     real  ramp;
 
     logic clk;
     logic pwm_off;
     logic heavy;
+    logic ov;
     logic gate_on;
     logic osc_en;
     logic hold;
@@ -52,22 +68,28 @@ module ruby_ctrl_tb;
         .RESTART_NS    (RESTART_NS),
         .VALLEY        (VALLEY),
         .PEAK          (PEAK),
-        .PWM_DELAY_NS  (PWM_DELAY_NS),
         .MODE_TRIP     (MODE_TRIP),
         .MODE_HYST     (MODE_HYST),
-        .MODE_DELAY_NS (MODE_DELAY_NS)
+        .MODE_DELAY_NS (MODE_DELAY_NS),
+        .OV_TRIP       (OV_TRIP),
+        .OV_HYST       (OV_HYST),
+        .OV_DELAY_NS   (OV_DELAY_NS)
     ) analog (
-        .osc_en  (osc_en),
-        .vc      (vc),
-        .clk     (model_clk),
-        .pwm_off (model_pwm_off),
-        .heavy   (model_heavy),
-        .ramp    (ramp)
+        .osc_en       (osc_en),
+        .vc           (vc),
+        .vout         (vout),
+        .pwm_delay_ns (pwm_delay),
+        .clk          (model_clk),
+        .pwm_off      (model_pwm_off),
+        .heavy        (model_heavy),
+        .ov           (model_ov),
+        .ramp         (ramp)
     );
 
     assign clk     = leak ? leak_clk     : model_clk;
     assign pwm_off = leak ? leak_pwm_off : model_pwm_off;
-    assign heavy   = leak ? leak_heavy   : model_heavy;
+    assign heavy   = leak ? leak_heavy   : override_heavy ? heavy_value : model_heavy;
+    assign ov      = override_ov ? ov_value : model_ov;
 
     ruby_ctrl dut (
         .clk     (clk),
@@ -76,6 +98,7 @@ module ruby_ctrl_tb;
         .mode    (mode),
         .ce      (ce),
         .bias_ok (bias_ok),
+        .ov      (ov),
         .gate_on (gate_on),
         .osc_en  (osc_en),
         .hold    (hold)
@@ -108,26 +131,28 @@ module ruby_ctrl_tb;
     always @(ce or bias_ok)
         expected_reset = !(ce === 1'b1 && bias_ok === 1'b1);
 
-    // PWM latch: set by a falling CLK, cleared by PWM_OFF, the clear winning
+    // PWM latch: set by a falling CLK, cleared by PWM_OFF or OV, the clear
+    // winning
     always @(negedge clk)
-        if (!expected_reset && pwm_off === 1'b0)
+        if (!expected_reset && pwm_off === 1'b0 && ov === 1'b0)
             expected_latch = 1'b1;
 
-    always @(posedge pwm_off or posedge expected_reset)
+    always @(posedge pwm_off or posedge ov or posedge expected_reset)
         expected_latch = 1'b0;
 
     always @(expected_latch or clk)
         expected_gate = expected_latch && clk === 1'b0;
 
-    // Burst gate: up at once with HEAVY or MODE, down only at a rising CLK
-    always @(expected_reset or heavy or mode)
-        if (expected_reset)
+    // Burst gate: up at once with HEAVY or MODE, down at a rising CLK, or at
+    // once with OV
+    always @(expected_reset or heavy or mode or ov)
+        if (expected_reset || ov === 1'b1)
             expected_osc_en = 1'b0;
         else if (heavy === 1'b1 || mode === 1'b1)
             expected_osc_en = 1'b1;
 
     always @(posedge clk)
-        if (expected_reset || !(heavy === 1'b1 || mode === 1'b1))
+        if (expected_reset || ov === 1'b1 || !(heavy === 1'b1 || mode === 1'b1))
             expected_osc_en = 1'b0;
 
     initial begin
@@ -138,7 +163,7 @@ module ruby_ctrl_tb;
     end
 
     // Outputs against the reference after every event
-    always @(clk or pwm_off or heavy or mode or ce or bias_ok or gate_on or osc_en or hold) begin
+    always @(clk or pwm_off or heavy or mode or ce or bias_ok or ov or gate_on or osc_en or hold) begin
         #(SETTLE_NS);
         check(gate_on === expected_gate,
               $sformatf("GATE_ON %b, expected %b", gate_on, expected_gate));
@@ -151,20 +176,23 @@ module ruby_ctrl_tb;
     // ------------------------------------------------------------------------
     // Edge records
     // ------------------------------------------------------------------------
-    int  clk_falls   = 0;
-    int  clk_rises   = 0;
-    int  gate_pulses = 0;
-    real fall_time   = 0.0;
-    real rise_time   = 0.0;
-    real gate_rise   = 0.0;
-    real vc_time     = 0.0;
-    real wake_time   = 0.0;
-    real wake_fall   = -1.0;
-    bit  waking      = 0;
+    int   clk_falls    = 0;
+    int   clk_rises    = 0;
+    int   gate_pulses  = 0;
+    real  fall_time    = 0.0;
+    real  rise_time    = 0.0;
+    real  gate_rise    = 0.0;
+    real  compare_time = 0.0;
+    real  wake_time    = 0.0;
+    real  wake_fall    = -1.0;
+    real  model_rise   = 0.0;
+    logic fall_pwm_off = 1'b0;
+    bit   waking       = 0;
 
     always @(negedge clk) begin
         clk_falls++;
-        fall_time = $realtime;
+        fall_time    = $realtime;
+        fall_pwm_off = pwm_off;
         if (waking) begin
             wake_fall = $realtime;
             waking    = 0;
@@ -181,43 +209,58 @@ module ruby_ctrl_tb;
         gate_rise = $realtime;
     end
 
-    always @(vc)
-        vc_time = $realtime;
+    always @(vc or pwm_delay)
+        compare_time = $realtime;
 
-    // A wake is timed from HEAVY or MODE rising while the oscillator is stopped
-    always @(posedge heavy or posedge mode)
-        if (!expected_reset && !leak && clk === 1'b1 && $realtime - rise_time > CLK_HIGH_NS + 1.0) begin
+    // A wake is timed from HEAVY or MODE rising, or OV falling, while the
+    // oscillator is stopped
+    always @(posedge heavy or posedge mode or negedge ov)
+        if (!expected_reset && !leak && ov === 1'b0 && (heavy === 1'b1 || mode === 1'b1)
+                && clk === 1'b1 && $realtime - rise_time > CLK_HIGH_NS + 1.0) begin
             wake_time = $realtime;
             wake_fall = -1.0;
             waking    = 1;
         end
 
+    // Every ramp reset lasts the full pulse
+    always @(posedge model_clk)
+        model_rise = $realtime;
+
+    always @(negedge model_clk)
+        check($realtime - model_rise > CLK_HIGH_NS - 0.01,
+              $sformatf("ramp reset of %0.3f ns", $realtime - model_rise));
+
     // ------------------------------------------------------------------------
     // On-time of each cycle against the ramp crossing
     // ------------------------------------------------------------------------
     real cycle_vc;
+    real cycle_delay;
     real cycle_on;
     int  cycle_pulses;
+    bit  cycle_blocked;
     bit  cycle_clean;
 
-    function automatic real expected_on(input real level, input real low_time);
+    function automatic real expected_on(input real level, input real low_time, input real delay);
         real crossing;
         if (level <= VALLEY)
             return 0.0;
         crossing = (level - VALLEY) / (PEAK - VALLEY) * LOW_NS;
-        if (crossing + PWM_DELAY_NS >= low_time)
+        if (crossing + delay >= low_time)
             return low_time;
-        return crossing + PWM_DELAY_NS;
+        return crossing + delay;
     endfunction
 
+    // A cycle whose falling edge finds PWM_OFF still high is skipped
     always @(negedge clk) begin
-        cycle_vc     = vc;
-        cycle_on     = 0.0;
-        cycle_pulses = 0;
-        cycle_clean  = !expected_reset && !leak && vc_time < $realtime - PWM_DELAY_NS - 2.0;
+        cycle_vc      = vc;
+        cycle_delay   = pwm_delay;
+        cycle_on      = 0.0;
+        cycle_pulses  = 0;
+        cycle_blocked = pwm_off !== 1'b0 || ov !== 1'b0;
+        cycle_clean   = !expected_reset && !leak && compare_time < $realtime - pwm_delay - 2.0;
     end
 
-    always @(ce or bias_ok or leak or vc)
+    always @(ce or bias_ok or leak or vc or pwm_delay or ov)
         cycle_clean = 0;
 
     always @(posedge gate_on)
@@ -232,10 +275,10 @@ module ruby_ctrl_tb;
         #(SETTLE_NS);
         if (cycle_clean) begin
             low_time = rise_time - fall_time;
-            want     = expected_on(cycle_vc, low_time);
+            want     = cycle_blocked ? 0.0 : expected_on(cycle_vc, low_time, cycle_delay);
             if (want == 0.0) begin
                 check(cycle_pulses == 0,
-                      $sformatf("%0d gate pulses with VC %0.3f V below the valley", cycle_pulses, cycle_vc));
+                      $sformatf("%0d gate pulses in a skipped cycle, VC %0.3f V", cycle_pulses, cycle_vc));
             end else begin
                 check(cycle_pulses == 1,
                       $sformatf("%0d gate pulses in one cycle, VC %0.3f V", cycle_pulses, cycle_vc));
@@ -337,18 +380,112 @@ module ruby_ctrl_tb;
         if (leak_toggle)
             leak_clk = !leak_clk;
 
+    // The comparator delay changes 10 ns after a falling CLK, when no PWM_OFF
+    // edge is in flight, because a transport delay that shrinks can reorder
+    // them.
+    task automatic set_pwm_delay(input real delay);
+        wait_fall();
+        #10;
+        pwm_delay = delay;
+        run_cycles(2);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Early restart
+    // ------------------------------------------------------------------------
+    // The oscillator is stopped at a rising CLK edge and its enable returns a
+    // given time later, inside the pulse. The pulse must still run its full
+    // length, and the latch must set at the falling edge only if PWM_OFF has
+    // fallen by then. Both comparator delays lie half a nanosecond off the
+    // grid of the falling edges, so a release never meets an edge in the same
+    // time slot, where Verilog leaves their order open.
+    typedef enum {BY_HEAVY, BY_MODE, BY_OV} stop_source;
+
+    task automatic stop_and_return(input stop_source source, input int delay_ns);
+        real   start;
+        real   want;
+        string name;
+        string what;
+        case (source)
+            BY_HEAVY: name = "HEAVY";
+            BY_MODE:  name = "MODE";
+            BY_OV:    name = "OV";
+        endcase
+        what = $sformatf("%s back %0d ns after the rise, PWM_OFF delay %0.1f ns", name, delay_ns, pwm_delay);
+
+        // HEAVY and MODE fall late in the ramp, OV forces the rise itself
+        wait_fall();
+        if (source == BY_OV) begin
+            #(LOW_NS - 400.0);
+            ov_value = 1'b1;
+        end else begin
+            #(LOW_NS - 200.0);
+            if (source == BY_HEAVY)
+                heavy_value = 1'b0;
+            else
+                mode = 1'b0;
+        end
+        wait_rise(300);
+        start = rise_time;
+        #(SETTLE_NS);
+        check(osc_en === 1'b0, $sformatf("%s: OSC_EN high in the pulse", what));
+
+        if (start + delay_ns > $realtime)
+            #(start + delay_ns - $realtime);
+        case (source)
+            BY_HEAVY: heavy_value = 1'b1;
+            BY_MODE:  mode        = 1'b1;
+            BY_OV:    ov_value    = 1'b0;
+        endcase
+        wait_fall(100);
+
+        want = delay_ns + RESTART_NS > CLK_HIGH_NS ? delay_ns + RESTART_NS : CLK_HIGH_NS;
+        check(fall_time - start > want - 0.01 && fall_time - start < want + SETTLE_NS,
+              $sformatf("%s: CLK high %0.3f ns, expected %0.3f ns", what, fall_time - start, want));
+        #(SETTLE_NS);
+        check(gate_on === (fall_pwm_off === 1'b0),
+              $sformatf("%s: GATE_ON %b after a falling CLK with PWM_OFF %b", what, gate_on, fall_pwm_off));
+        wait_rise();
+    endtask
+
+    task automatic restart_sweep(input stop_source source, input logic forced);
+        if (forced)
+            phase = "early restart in forced PWM";
+        else
+            phase = "early restart in automatic mode";
+        override_heavy = 1'b1;
+        heavy_value    = !forced;
+        mode           = forced;
+        ov_value       = 1'b0;
+        vc             = forced ? 0.36 : 0.6;
+        #(RESTART_NS + 100.0);
+        run_cycles(2);
+        for (int slow = 0; slow < 2; slow++) begin
+            set_pwm_delay(slow ? SLOW_DELAY_NS : FAST_DELAY_NS);
+            for (int delay_ns = 5; delay_ns <= 60; delay_ns++)
+                stop_and_return(source, delay_ns);
+        end
+        set_pwm_delay(PWM_DELAY_NS);
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequences
     // ------------------------------------------------------------------------
     initial begin
-        leak         = 1'b0;
-        leak_clk     = 1'b1;
-        leak_pwm_off = 1'b0;
-        leak_heavy   = 1'b0;
-        ce           = 1'b0;
-        bias_ok      = 1'b0;
-        mode         = 1'b0;
-        vc           = 0.35;
+        leak           = 1'b0;
+        leak_clk       = 1'b1;
+        leak_pwm_off   = 1'b0;
+        leak_heavy     = 1'b0;
+        ce             = 1'b0;
+        bias_ok        = 1'b0;
+        mode           = 1'b0;
+        override_heavy = 1'b0;
+        heavy_value    = 1'b0;
+        override_ov    = 1'b0;
+        ov_value       = 1'b0;
+        pwm_delay      = PWM_DELAY_NS;
+        vc             = 0.35;
+        vout           = 1.8;
 
         // Normal start, CE then BIAS_OK
         phase = "start";
@@ -595,6 +732,171 @@ module ruby_ctrl_tb;
         end
         vc = 0.36;
         #500;
+        run_cycles(1);
+        check_stopped(4000.0, "light load after CE toggles");
+
+        // Over-voltage in automatic mode, OV driven by the bench
+        phase = "OV, automatic mode";
+        ov_value    = 1'b0;
+        override_ov = 1'b1;
+        vc          = 0.6;
+        check_wake("HEAVY before OV");
+        run_cycles(3);
+        wait_fall();
+        #300;
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1, "OV did not end the on-time");
+        check_stopped(5000.0, "OV high with HEAVY high");
+        ov_value = 1'b0;
+        check_wake("OV fell with HEAVY high");
+        run_cycles(3);
+
+        wait_rise();
+        #20;
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(osc_en === 1'b0 && hold === 1'b0, "OV in CLK high left OSC_EN high or raised HOLD");
+        check_stopped(4000.0, "OV rose in CLK high");
+        vc = 0.36;
+        #1000;
+        ov_value = 1'b0;
+        check_stopped(5000.0, "OV fell with HEAVY low");
+
+        ov_value = 1'b1;
+        vc = 0.6;
+        check_stopped(4000.0, "HEAVY rose with OV high");
+        ov_value = 1'b0;
+        check_wake("OV fell after HEAVY rose");
+        run_cycles(2);
+
+        // An OV pulse shorter than the CLK pulse, inside an on-time
+        wait_fall();
+        #200;
+        ov_value = 1'b1;
+        #20;
+        ov_value = 1'b0;
+        #(CLK_HIGH_NS);
+        check(clk_falls > 0 && $realtime - fall_time < CLK_HIGH_NS && fall_time - rise_time > CLK_HIGH_NS - 0.01,
+              "no full CLK pulse after a short OV");
+        check_running(3, "after a short OV");
+        set_vc_between_cycles(0.36);
+        run_cycles(1);
+        check_stopped(4000.0, "HEAVY fell after a short OV");
+
+        // Over-voltage in forced PWM
+        phase = "OV, forced PWM";
+        mode = 1'b1;
+        check_wake("MODE before OV");
+        run_cycles(3);
+        wait_fall();
+        #100;
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1, "OV did not end the on-time in forced PWM");
+        check_stopped(5000.0, "OV high with MODE high");
+        ov_value = 1'b0;
+        check_wake("OV fell with MODE high and HEAVY low");
+        run_cycles(3);
+        set_vc_between_cycles(0.6);
+        run_cycles(3);
+        wait_fall();
+        #300;
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1, "OV did not end the on-time with HEAVY high");
+        check_stopped(5000.0, "OV high with MODE and HEAVY high");
+        ov_value = 1'b0;
+        check_wake("OV fell with MODE and HEAVY high");
+        run_cycles(3);
+        set_vc_between_cycles(0.36);
+        run_cycles(3);
+        mode = 1'b0;
+        run_cycles(1);
+        check_stopped(4000.0, "MODE fell after OV");
+
+        // OV across clock edges, with CLK and the comparators driven by the
+        // bench as if the oscillator had not stopped
+        phase = "OV with a free CLK";
+        leak_clk     = 1'b1;
+        leak_pwm_off = 1'b0;
+        leak_heavy   = 1'b1;
+        ov_value     = 1'b1;
+        leak         = 1'b1;
+        leak_toggle  = 1;
+        check_no_pulses(3000.0, "OV high, HEAVY high, free CLK");
+        check(osc_en === 1'b0, "OSC_EN high with OV and a free CLK");
+        mode = 1'b1;
+        check_no_pulses(3000.0, "OV high, MODE high, free CLK");
+        check(osc_en === 1'b0, "OSC_EN high with OV, MODE and a free CLK");
+        ov_value = 1'b0;
+        #2000;
+        check(gate_pulses > 0 && osc_en === 1'b1, "no gate pulses after OV fell with a free CLK");
+        @(negedge leak_clk);
+        #50;
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(gate_on === 1'b0 && osc_en === 1'b0, "OV did not end an on-time with a free CLK");
+        check_no_pulses(3000.0, "OV high again, free CLK");
+        leak_toggle = 0;
+        leak_clk    = 1'b1;
+        leak_heavy  = 1'b0;
+        mode        = 1'b0;
+        #500;
+        leak     = 1'b0;
+        ov_value = 1'b0;
+        check_stopped(4000.0, "OV fell after a free CLK");
+
+        // OV through a reset
+        phase = "OV in reset";
+        ce       = 1'b0;
+        bias_ok  = 1'b0;
+        ov_value = 1'b1;
+        mode     = 1'b1;
+        #2000;
+        ce = 1'b1;
+        #1000;
+        bias_ok = 1'b1;
+        #(SETTLE_NS);
+        check(hold === 1'b0 && osc_en === 1'b0, "release with OV high: HOLD or OSC_EN wrong");
+        check_stopped(4000.0, "released with OV high");
+        ov_value = 1'b0;
+        check_wake("OV fell after a release");
+        check_running(3, "OV fell after a release");
+        mode = 1'b0;
+        run_cycles(1);
+        check_stopped(4000.0, "MODE fell after a release under OV");
+
+        // Early restart of the oscillator, each stop source in each mode
+        restart_sweep(BY_HEAVY, 1'b0);
+        restart_sweep(BY_MODE, 1'b1);
+        restart_sweep(BY_OV, 1'b0);
+        restart_sweep(BY_OV, 1'b1);
+        override_heavy = 1'b0;
+        mode           = 1'b0;
+        vc             = 0.36;
+        #500;
+        run_cycles(1);
+        check_stopped(4000.0, "after the early restarts");
+
+        // Over-voltage from VOUT, through the comparator's delay
+        phase = "OV from VOUT";
+        override_ov = 1'b0;
+        vc          = 0.6;
+        check_wake("HEAVY before VOUT rose");
+        run_cycles(2);
+        wait_fall();
+        vout = OV_TRIP + 0.02;
+        #(OV_DELAY_NS + SETTLE_NS);
+        check(ov === 1'b1 && gate_on === 1'b0 && osc_en === 1'b0, "VOUT above the trip did not stop switching");
+        check_stopped(5000.0, "VOUT above the trip");
+        vout = OV_TRIP - OV_HYST / 4;
+        check_stopped(3000.0, "VOUT inside the hysteresis");
+        vout = 1.8;
+        #(OV_DELAY_NS);
+        check_wake("VOUT back below the trip");
+        run_cycles(2);
+        set_vc_between_cycles(0.36);
         run_cycles(1);
         check_stopped(4000.0, "end of the run");
 

@@ -12,8 +12,10 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = "rtl/ruby_ctrl.sv"
 OUTPUTS = 3
+VALUES = 4
+TIMEOUT_S = 120
 
-Bench = collections.namedtuple("Bench", "name sources figure read")
+Bench = collections.namedtuple("Bench", "name sources read")
 
 
 class BenchError(Exception):
@@ -25,18 +27,18 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 BENCH_LINE = re.compile(r"FAILURES (\d+) CHECKS (\d+)")
-RESET_LINE = re.compile(r"UNKNOWN (\d+) VECTORS (\d+)")
+RESET_LINE = re.compile(r"UNKNOWN (\d+) WRONG (\d+) VECTORS (\d+)")
 
 
 def final_line(text, pattern, what):
-    """The two counts of the summary, which must be the last line printed."""
+    """The counts of the summary, which must be the last line printed."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines:
         raise BenchError(f"{what}: printed nothing")
     match = pattern.fullmatch(lines[-1])
     if not match:
         raise BenchError(f"{what}: last line is not its summary: {lines[-1]!r}")
-    return int(match.group(1)), int(match.group(2))
+    return tuple(int(group) for group in match.groups())
 
 
 def bench_failures(text):
@@ -48,20 +50,33 @@ def bench_failures(text):
     return failures, checks
 
 
-def reset_unknowns(text):
-    unknown, vectors = final_line(text, RESET_LINE, "reset test")
+def reset_counts(text):
+    unknown, wrong, vectors = final_line(text, RESET_LINE, "reset test")
     if vectors == 0:
         raise BenchError("reset test: no vector was applied")
     if unknown > OUTPUTS * vectors:
         raise BenchError(f"reset test: {unknown} unknown outputs in {vectors} vectors")
-    return unknown, vectors
+    if wrong > VALUES * vectors:
+        raise BenchError(f"reset test: {wrong} wrong values in {vectors} vectors")
+    return unknown, wrong, vectors
+
+
+# Figures of each testbench
+# A wrong value after reset counts as a failure, beside the testbench's own.
+def bench_figures(text):
+    failures, checks = bench_failures(text)
+    return {"failures": failures}, f"{failures} failures in {checks} checks"
+
+
+def reset_figures(text):
+    unknown, wrong, vectors = reset_counts(text)
+    return ({"unknown_outputs": unknown, "failures": wrong},
+            f"{unknown} unknown outputs and {wrong} wrong values in {vectors} vectors")
 
 
 BENCHES = [
-    Bench("ruby_ctrl_tb", ["verif/analog_model.sv", "verif/ruby_ctrl_tb.sv", RTL],
-          "failures", bench_failures),
-    Bench("ruby_ctrl_reset_tb", ["verif/ruby_ctrl_reset_tb.sv", RTL],
-          "unknown_outputs", reset_unknowns),
+    Bench("ruby_ctrl_tb", ["verif/analog_model.sv", "verif/ruby_ctrl_tb.sv", RTL], bench_figures),
+    Bench("ruby_ctrl_reset_tb", ["verif/ruby_ctrl_reset_tb.sv", RTL], reset_figures),
 ]
 
 # ----------------------------------------------------------------------------
@@ -80,26 +95,37 @@ def simulate(bench, folder, iverilog, vvp):
     image = os.path.join(folder, bench.name + ".vvp")
     log = os.path.join(folder, bench.name + ".log")
 
-    compiled = subprocess.run([iverilog, "-g2012", "-o", image] + bench.sources,
-                              cwd=ROOT, capture_output=True, text=True)
+    try:
+        compiled = subprocess.run([iverilog, "-g2012", "-o", image] + bench.sources,
+                                  cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{bench.name}: iverilog ran past {TIMEOUT_S} s") from None
     with open(os.path.join(folder, bench.name + ".compile.log"), "w") as handle:
         handle.write(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"{bench.name}: iverilog failed\n{compiled.stderr.strip()}")
 
+    # A hung bench never ends by itself, since the ramp's free-running step
+    # keeps Icarus busy, so it is stopped and fails.
     started = time.monotonic()
-    run = subprocess.run([vvp, "-n", image], cwd=folder, capture_output=True, text=True)
+    try:
+        run = subprocess.run([vvp, "-n", image], cwd=folder, capture_output=True, text=True,
+                             timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        with open(log, "w") as handle:
+            handle.write(f"stopped after {TIMEOUT_S} s\n")
+        raise BenchError(f"{bench.name}: vvp ran past {TIMEOUT_S} s") from None
     seconds = time.monotonic() - started
     with open(log, "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"{bench.name}: vvp exited with {run.returncode}, see {log}")
 
-    count, total = bench.read(run.stdout)
+    figures, summary = bench.read(run.stdout)
     for line in run.stdout.strip().splitlines()[:-1]:
         print(line, file=sys.stderr)
-    print(f"{bench.name}: {count} of {total} in {seconds:.2f} s", file=sys.stderr)
-    return count
+    print(f"{bench.name}: {summary} in {seconds:.2f} s", file=sys.stderr)
+    return figures
 
 
 def main():
@@ -108,7 +134,9 @@ def main():
         iverilog = tool("iverilog")
         vvp = tool("vvp")
         os.makedirs(folder, exist_ok=True)
-        figures = {bench.figure: simulate(bench, folder, iverilog, vvp) for bench in BENCHES}
+        figures = collections.Counter()
+        for bench in BENCHES:
+            figures.update(simulate(bench, folder, iverilog, vvp))
     except BenchError as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
