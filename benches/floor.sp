@@ -37,15 +37,16 @@ ROUT       vout_src    vout        10m
 * Blocks in their idle state
 * ---------------------------------------------------------------------------
 
-XBIAS      vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
+XBIAS      vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode ib_ov bias_ok bias
 XFILT      vout fb vc 0 loop_filter
 XEA        vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc error_amp
 XRAMP      vin 0 vdd18 ib_ramp osc_en clk ramp vlo ramp
 XPWM       vin 0 vdd18 ib_pwm osc_en ramp vc pwm_off pwm_cmp
 XMODE      vin 0 vdd18 ib_mode vc vlo heavy mode_cmp
 
-* the oscillator's bias diode, and the logic inputs
+* the oscillator's and ov_cmp's bias diodes, and the logic inputs
 XLOSC      ib_osc ib_osc vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOV       ib_ov ib_ov vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CPWM       pwm_off     0           25f
 CHVY       heavy       0           25f
 

@@ -23,14 +23,15 @@ REN   en_src osc_en 1k
 VVC   vc_src 0 pwl(0 0.32 10u 0.32 30u 0.52 50u 0.32)
 RVC   vc_src vc 100
 
-XBIAS vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
+XBIAS vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode ib_ov bias_ok bias
 XOSC  vin 0 vdd18 ib_osc vref osc_en clk osc
 XRAMP vin 0 vdd18 ib_ramp osc_en clk ramp vlo ramp
 XPWM  vin 0 vdd18 ib_pwm osc_en ramp vc pwm_off pwm_cmp
 XMODE vin 0 vdd18 ib_mode vc vlo heavy mode_cmp
 
-* the error amplifier's bias diode stands in for its load on the bias block
+* bias diodes stand in for the error amplifier's and ov_cmp's loads
 XLEA  ib_ea ib_ea vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOV  ib_ov ib_ov vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * next stages: logic inputs and wires
 CPWM pwm_off 0 25f

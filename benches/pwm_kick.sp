@@ -41,7 +41,7 @@ Ren         en_src       osc_en       1k
 * Blocks
 * ---------------------------------------------------------------------------
 
-Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok  bias
+Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode ib_ov bias_ok  bias
 Xosc        vin 0 vdd18 ib_osc vref osc_en clk                               osc
 Xramp       vin 0 vdd18 ib_ramp osc_en clk ramp vlo                          ramp
 Xamp        vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc                      error_amp

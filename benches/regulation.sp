@@ -25,13 +25,14 @@ Ibias       0            ibias        dc 1u
 Rbias       ibias        0            20meg
 Cbias       ibias        0            1p
 
-Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok bias
+Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode ib_ov bias_ok bias
 
 * the other blocks' bias diodes
 Xdiode_osc  ib_osc  ib_osc  vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdiode_ramp ib_ramp ib_ramp vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdiode_pwm  ib_pwm  ib_pwm  vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdiode_mode ib_mode ib_mode vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdiode_ov   ib_ov   ib_ov   vin vin sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
 * Amplifier in its network

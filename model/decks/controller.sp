@@ -40,7 +40,7 @@ Rgate       gate_src     gate_on      1k
 * Blocks, connected as in ruby_burst
 * ---------------------------------------------------------------------------
 
-Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode bias_ok  bias
+Xbias       vin 0 vdd18 ibias ce ib_ea ib_osc ib_ramp ib_pwm ib_mode ib_ov bias_ok  bias
 Xfilt       vout fb vc 0                                   loop_filter
 Xea         vin 0 vdd18 ib_ea vref fb vc hold vlo mode vc     error_amp
 Xosc        vin 0 vdd18 ib_osc vref osc_en clk             osc

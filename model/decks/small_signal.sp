@@ -19,7 +19,7 @@ Cbias       ibias        0            1p
 Vce         ce_src       0            {vdd18}
 Rce         ce_src       ce           1k
 
-Xbias       vin 0 vdd18 ibias ce ib_ea ib_pn ib_mn ib_pwm ib_mode bias_ok  bias
+Xbias       vin 0 vdd18 ibias ce ib_ea ib_pn ib_mn ib_pwm ib_mode ib_ov bias_ok  bias
 Cbias_ok    bias_ok      0            22.3f
 
 * ---------------------------------------------------------------------------

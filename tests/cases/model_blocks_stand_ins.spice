@@ -42,7 +42,7 @@ Rib         IB           GND          1meg
 * Bias and ramp
 * ----------------------------------------------------------------------------
 
-.subckt bias VIN GND VDD18 IBIAS CE IB_EA IB_OSC IB_RAMP IB_PWM IB_MODE BIAS_OK
+.subckt bias VIN GND VDD18 IBIAS CE IB_EA IB_OSC IB_RAMP IB_PWM IB_MODE IB_OV BIAS_OK
 Rin         IBIAS        GND          100k
 Rok         BIAS_OK      VDD18        100k
 Rea         IB_EA        GND          1meg
@@ -50,6 +50,7 @@ Rosc        IB_OSC       GND          1meg
 Rramp       IB_RAMP      GND          1meg
 Rpwm        IB_PWM       GND          1meg
 Rmode       IB_MODE      GND          1meg
+Rov         IB_OV        GND          1meg
 .ends bias
 
 .subckt ramp VIN GND VDD18 IB OSC_EN CLK RAMP VLO
