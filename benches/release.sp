@@ -26,7 +26,7 @@ ILOAD vout 0 pwl(0 0 1u {load_high} {release} {load_high} {release + 1u} {load_l
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on)
+save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on) v(xdut.ov)
 tran 5n $&span 0 20n
 meas tran vout_pre_v avg v(vout) from=$&before to=$&release
 meas tran vout_max_v max v(vout) from=$&release to=$&span
@@ -36,6 +36,6 @@ meas tran vc_min_v min v(xdut.vc) from=$&release to=$&span
 meas tran vlo_v avg v(xdut.vlo) from=$&release to=$&span
 let vc_floor_mv = (vc_min_v - vlo_v)*1e3
 echo "vc_floor_mv = $&vc_floor_mv"
-wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on)
+wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on) v(xdut.ov)
 .endc
 .end

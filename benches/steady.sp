@@ -25,7 +25,7 @@ ILOAD vout 0 pwl(0 0 1u {iload})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) i(VMREF)
+save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) v(xdut.ov) i(VMREF)
 tran 5n $&run_end 0 20n
 
 * figures over the settled window
@@ -40,6 +40,6 @@ let vref_pin_ua = abs(vref_pin_a)*1e6
 echo "ripple_mv = $&ripple_mv"
 echo "vref_pin_ua = $&vref_pin_ua"
 
-wrdata wave.txt v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) v(vout) v(xdut.vc) v(xdut.ramp) v(sw)
+wrdata wave.txt v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) v(xdut.ov) v(vout) v(xdut.vc) v(xdut.ramp) v(sw)
 .endc
 .end

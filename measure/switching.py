@@ -92,6 +92,12 @@ def measure(columns, vdd18, start, end):
     if "v(vc)" in columns:
         figures["vc_kick_mv"] = kick_mv(window["time"], window["v(vc)"], rises)
 
+    # Over-voltage skips inside the window, which steady operation must not
+    # need at any load
+    if "v(ov)" in columns:
+        trips = waveform.crossings(window["time"], window["v(ov)"], half, +1)
+        figures["ov_trips"] = float(trips.size)
+
     # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps. The
     # count covers the window alone, so a start-up burst is not counted.
     wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
@@ -113,7 +119,7 @@ def main(argv):
 
     vdd18 = waveform.corner_value("VDD18")
     path = os.path.join(waveform.run_folder(), args.file)
-    columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)", "v(vc)"])
+    columns = waveform.read(path, ["v(clk)", "v(osc_en)", "v(gate_on)", "v(vc)", "v(ov)"])
     end = columns["time"][-1] if args.end_us is None else args.end_us * 1e-6
     start = args.start_us
     if args.light_start_us is not None and light_load(waveform.parameter("ILOAD"),

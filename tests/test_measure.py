@@ -19,8 +19,11 @@ def square(time, frequency, duty, delay=0.0):
     return np.where(phase < duty, VDD18, 0.0)
 
 
-def converter(frequency=600e3, duty=0.3, bursts=None, span=100e-6, step=2e-9):
-    """CLK high for 60 ns at each period's end, gate on from CLK fall for duty."""
+def converter(frequency=600e3, duty=0.3, bursts=None, span=100e-6, step=2e-9, trips=()):
+    """CLK high for 60 ns at each period's end, gate on from CLK fall for duty.
+
+    OV is high for 1 us from each time in trips.
+    """
     time = np.arange(0.0, span, step)
     period = 1.0 / frequency
     phase = (time % period) / period
@@ -34,7 +37,11 @@ def converter(frequency=600e3, duty=0.3, bursts=None, span=100e-6, step=2e-9):
         clk = np.where(osc_en > 0, clk, VDD18)
         gate = np.where(osc_en > 0, gate, 0.0)
     vc = np.full_like(time, 0.5)
-    return {"time": time, "v(clk)": clk, "v(gate_on)": gate, "v(osc_en)": osc_en, "v(vc)": vc}
+    ov = np.zeros_like(time)
+    for start in trips:
+        ov[(time >= start) & (time < start + 1e-6)] = VDD18
+    return {"time": time, "v(clk)": clk, "v(gate_on)": gate, "v(osc_en)": osc_en, "v(vc)": vc,
+            "v(ov)": ov}
 
 
 def write(path, columns):
@@ -145,9 +152,21 @@ def test_bursts_before_the_window_are_not_counted():
     assert figures["bursts"] == 4
 
 
-def test_script_fails_without_vc(tmp_path):
+def test_over_voltage_trips_counted_inside_the_window():
+    figures = switching.measure(converter(600e3, 0.3, trips=(5e-6, 30e-6, 60e-6)), VDD18,
+                                10e-6, 90e-6)
+    assert figures["ov_trips"] == 2
+
+
+def test_no_over_voltage_trip_counts_zero():
+    figures = switching.measure(converter(600e3, 0.3), VDD18, 10e-6, 90e-6)
+    assert figures["ov_trips"] == 0
+
+
+@pytest.mark.parametrize("column", ["v(vc)", "v(ov)"])
+def test_script_fails_without_a_column(tmp_path, column):
     columns = converter(600e3, 0.25)
-    del columns["v(vc)"]
+    del columns[column]
     write(tmp_path / "wave.txt", columns)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
     done = subprocess.run([sys.executable, "-m", "measure.switching", "--start-us", "10",
