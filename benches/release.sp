@@ -27,7 +27,9 @@ ILOAD vout 0 pwl(0 0 1u {load_high} {release} {load_high} {release + 1u} {load_l
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vc) v(xdut.osc_en) v(xdut.vlo) v(xdut.gate_on) v(xdut.ov)
-tran 5n $&span 0 20n
+* The step is capped at 5 ns. With 20 ns the solver once left the PWM
+* latch's storage nodes flipped for one time point, a false clock pulse.
+tran 5n $&span 0 5n
 meas tran vout_pre_v avg v(vout) from=$&before to=$&release
 meas tran vout_max_v max v(vout) from=$&release to=$&span
 meas tran vout_min_v min v(vout) from=$&release to=$&span

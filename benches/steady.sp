@@ -26,7 +26,9 @@ ILOAD vout 0 pwl(0 0 1u {iload})
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) v(xdut.ov) i(VMREF)
-tran 5n $&run_end 0 20n
+* The step is capped at 5 ns. With 20 ns the solver once left the PWM
+* latch's storage nodes flipped for one time point, a false clock pulse.
+tran 5n $&run_end 0 5n
 
 * figures over the settled window
 meas tran vout_v avg v(vout) from=$&run_start to=$&run_end

@@ -17,7 +17,9 @@ ILOAD vout 0 pwl(0 0 1u 5m 60u 5m 61u 100m)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vc) v(xdut.osc_en)
-tran 5n 150u 0 20n
+* The step is capped at 5 ns. With 20 ns the solver once left the PWM
+* latch's storage nodes flipped for one time point, a false clock pulse.
+tran 5n 150u 0 5n
 meas tran vout_pre_v avg v(vout) from=30u to=60u
 meas tran vout_end_v avg v(vout) from=130u to=150u
 wrdata wave.txt v(vout) v(xdut.vc) v(xdut.osc_en)

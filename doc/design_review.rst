@@ -255,3 +255,78 @@ or project row that would catch it again.
      - Settled: 2.0 mV with the L = 6 um cascodes and the matched valley
        copy.
      - The ss_cold_5v5 crossing of `make crossings`.
+
+4 Review of the built specification
+===================================
+
+The built specification was reviewed with pwm_cmp, mode_cmp and ramp drawn,
+from the netlists, the logic, the model and the waveforms of a clean-clone
+run, with whole-circuit cases outside the benches. Each finding below was
+fixed at its cause, except D2, which the power-up work takes up, and the
+table names the run or project row that would catch it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The oscillator's frequency left 510 to 690 kHz in 9 of 32 mismatch
+       samples (494 to 596 kHz at ss, 640 to 736 kHz at ff), a sigma near
+       5 %, from one 1 uA copy of W/L 10 in weak inversion.
+     - serious
+     - The bias block's copy for the oscillator and the oscillator's own
+       mirror run in strong inversion with 1600 um2 a side, the pulse timer's
+       units are separate instances, and the frequency is centred again.
+     - Locked row pwm_freq_mismatch (osc_run, 16 samples at every corner).
+   * - D2
+     - BIAS_OK's hold-off starts empty at power-up, so the flip-flops leave
+       reset in their power-up state while the comparators are unbiased.
+     - serious
+     - Open. A power-on reset, an undervoltage lockout and a power-up bench
+       from zero supplies are the next step.
+     - Not covered yet. The power-up bench comes with that work.
+   * - D3
+     - Steady at 150 mA and tt held one clock period of 0.945 us against
+       1.695 us.
+     - serious
+     - A 2 ns step limit removed it, so it was the solver: at one time
+       point the PWM latch's storage nodes flipped and came back. The
+       converter decks cap the step at 5 ns, which removed it at 3 to 4 %
+       more time points. A charge tolerance of 1 fC also removed it but
+       cost 12 to 45 % more.
+     - Project rows period_shortest and period_longest (50 and 150 mA,
+       every corner); vc_kick at 50 and 150 mA.
+   * - D4
+     - The floor and HOLD loops' stability was not shown; ea_loop ran with
+       VC at 0.6 V, where the floor replica carries nothing.
+     - serious
+     - The replica reads VC on its own wire, where ea_loop breaks the
+       floor and HOLD loops. The first cut gave 44.8 and 40.3 deg at ff.
+       The copies' diode node was the second pole, so the copies are
+       shorter (L = 1 um).
+     - Project rows ea_floor_phase_margin and ea_hold_phase_margin (MODE
+       low and high, every corner); ea_mirror_headroom.
+   * - D5
+     - OSC_EN returning d ns after a rising CLK edge ended the ramp reset
+       after d + 3 ns, while the PWM latch's reset release raced its clock.
+     - serious
+     - A begun clock pulse runs to its end in osc; the logic bench's model
+       follows osc.spice with a sweep of d from 5 to 60 ns; the
+       asynchronous inputs are false paths in the flow's constraints.
+     - Project row clk_pulse_shortest (osc_start); logic_bench.
+   * - D6
+     - After a release from 150 mA to 0.5 mA VOUT reached 1.878 V at ss and
+       stayed above the band for about 1 ms.
+     - serious
+     - ov_cmp reads VOUT through its own divider and stops switching while
+       VOUT is above 1.811 to 1.844 V. It cannot read FB, which the
+       amplifier holds at VREF while VC is inside its range.
+     - Project rows light_release_vout_max, light_release_vout_late,
+       light_release_vout_min, release_vout_max, ov_threshold and ov_delay
+       (16 samples at every corner), steady_ov_trips; the finger-swap
+       fault.

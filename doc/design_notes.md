@@ -236,7 +236,7 @@ Before the change the VLO sigma was 8.4 mV and the threshold 19.94 % with a sigm
 
 **Hold released before VLO settled.** Symptom: HOLD fell 3.6 us after CE, while VLO, which needs the ramp's bias and charges the 10 pF pedestal through the valley copy, was still at 0.1 to 0.25 V. The floor, taken from VLO, parked VC too low. Fix: BIAS_OK's hold-off is 3.7 pF, reset by CE, and releases about 10 us after CE at every corner (bias_check).
 
-**False clock pulses at 150 mA.** In the first full run of this circuit, steady at 150 mA and tt held one early CLK pulse at 112.5 us, with the switch on, which gave one cycle of about 70 % duty. A 130 us rerun with the same 20 ns step limit and one with a 10 ns limit showed none. The cause is not settled; the run length was cut to 130 us for running loads, and the vc_kick and ripple rows would show such a pulse.
+**False clock pulses at 150 mA.** In the first full run of this circuit, steady at 150 mA and tt held one early CLK pulse at 112.5 us. Section 12.2 gives its cause and fix.
 
 ## 6 Drawn core
 
@@ -368,17 +368,23 @@ The model bench runs five decks (model/decks) at its corner before the model, th
 
 ### 10.1 Verification
 
-ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (verif/, the logic bench). The testbench places the logic in a behavioural model of the analog side: a 590 kHz oscillator that stops with CLK high and restarts 150 ns after OSC_EN, a 0.3 to 0.9 V ramp, a PWM comparator with 25 ns of delay and a mode comparator that trips 18 % of the swing above the valley. It drives VC, MODE, CE and BIAS_OK through PWM at several duties, VC above the peak and below the valley, pseudo-PFM entry and exit, MODE changes, half-biased starts with leaked comparator outputs, and CE and BIAS_OK in several orders. After every event the outputs are compared with a reference model of the described behaviour, and the on-time of every cycle must agree with the ramp crossing plus the comparator delay within 3 ns. The testbench makes 2655 checks in 0.3 s (logic bench, clean-clone run of 869628c). The reset test starts 32 copies of the logic with unknown registers, one for each state of the other inputs, asserts and releases the reset, and counts outputs that remain unknown (64 vectors).
+ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (verif/, the logic bench). The testbench places the logic in a behavioural model of the analog side: a 590 kHz oscillator that behaves as osc.spice does (OSC_EN low forces CLK high at once, a begun 60 ns pulse always runs to its end, and after a longer stop CLK falls 3 ns after OSC_EN returns), a 0.3 to 0.9 V ramp, a PWM comparator whose delay the bench sets, a mode comparator that trips 18 % of the swing above the valley, and an over-voltage comparator on VOUT (trip 1.828 V, 4 mV of hysteresis, 500 ns of delay). It drives VC, MODE, CE, BIAS_OK and VOUT through PWM at several duties, VC above the peak and below the valley, pseudo-PFM entry and exit, MODE changes, half-biased starts, over-voltage during an on-time, across clock edges and through a reset, and a sweep that returns HEAVY, MODE or OV 5 to 60 ns after a rising CLK edge in 1 ns steps with the PWM comparator's delay at 25.5 and 61.5 ns. After every event the outputs are compared with a reference model, every ramp reset must last the full pulse, and every cycle must hold exactly one gate pulse of the right length. The reset test starts copies of the logic with unknown registers for each of 32 input states, takes them into reset three ways, and checks GATE_ON, the PWM latch, OSC_EN and HOLD in reset, after release and after the first falling CLK edge. A wrong value counts in logic.failures and an unknown one in logic.unknown_outputs. The testbench makes 22617 checks and the reset test 288 vectors (logic bench, run of this work). vvp is stopped after 120 s, which fails the bench.
 
 **Wake lost at reset release.** Symptom: with MODE or HEAVY already high as CE and BIAS_OK ended the reset, OSC_EN stayed low in RTL simulation, so a start in forced PWM never began (20 failed checks). Cause: the OSC_EN flop was set by an edge of HEAVY or MODE, and a level already high at release gives none. The synthesised flop (dfbbp_1) sets on the level, so the netlist of the whole-circuit runs was right. Fix: the set is gated by the reset, which gives the edge at release. Yosys gives the same cells.
 
 ### 10.2 Implementation
 
-The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 869628c, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. The hold figure is the BIAS_OK removal check on the PWM latch.
+The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 869628c, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and reach the flip-flops only through their asynchronous sets and clears, so they are false paths. The hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay.
 
 **Clock shape lost after global routing.** Symptom: every SDC from global routing on had the clock at 50 % duty, and the final setup slack read 1.31 ns (`make flow` on an earlier cut of the flow script). Cause: the flow's reference-SDC step re-creates the clock without its waveform. Fix: the SDC is read again after global routing.
 
-Three points stay open. Both timing corners use the flow's one nominal extraction. The windows of HEAVY, MODE, CE and BIAS_OK against CLK are assumed (0 to 700 ns after the falling edge), and the four hold buffers come from that assumption. HEAVY falls asynchronously to CLK, so the OSC_EN flop's recovery at a rising CLK edge is met only inside the assumed window, and a fall close to the edge can leave it metastable for a moment. The oscillator then stops at that edge or runs one more cycle, and both are safe.
+Two points stay open. Both timing corners use the flow's one nominal extraction. HEAVY or OV can fall close to a rising CLK edge, and the OSC_EN flop may then be metastable for a moment. The oscillator then stops at that edge or runs one more cycle, and both are safe.
+
+**Oscillator model race.** Symptom: CLK was high 60 ns instead of 63 ns when HEAVY or MODE returned exactly 60 ns after the rise (4 failures in the first run of the new model). Cause: OSC_EN's rise time was recorded in a separate process, so the end of the pulse could see OSC_EN high with the old time. Fix: the model takes OSC_EN's edge inside its own evaluation.
+
+**Bench hang with a fault.** Symptom: with OV acting only at a clock edge the bench never ended. Cause: after a wait that timed out, a delay computed as start plus d less now went negative, which Icarus treats as a huge delay. Fix: the wait is guarded, and verif/run.py stops vvp after 120 s.
+
+**Reset test artifact.** Symptom: 168 unknown outputs, all with OV high. Cause: OV was high while the registers were made unknown, and in the RTL an asynchronous clear acts on its edge while in the cells it acts on its level. Fix: OV rises after the registers are made unknown.
 
 ## 11 Run times
 
