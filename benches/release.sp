@@ -1,11 +1,12 @@
-release: load release from a running load to a light one
+release: load release from 150 mA to 0.5 mA
 * ----------------------------------------------------------------------------
 * release.sp  load release from a running load to a light one
 * ----------------------------------------------------------------------------
-.param load_high = 100m
-.param load_low = 5m
+* The release from 100 to 5 mA runs in step.sp, after its step.
+.param load_high = 150m
+.param load_low = 0.5m
 .param release = 60u
-.param span = 450u
+.param span = 210u
 .param start_load = {load_high}
 .include benches/converter.inc
 

@@ -9,10 +9,10 @@ steady: whole converter at a constant load
 
 * Light loads in automatic mode settle by about 75 us (burst spacing and mean
 * output) and need 150 us of window for three bursts at ff. Running loads and
-* forced PWM settle within 50 us and repeat every cycle, so 80 us is enough.
-* The post script opens its window at the same times.
+* forced PWM settle within 50 us and repeat every cycle, so 60 us (35 cycles
+* at 590 kHz) is enough. The post script opens its window at the same times.
 .csparam run_start = {iload < 20m && mode < 0.5 ? 100u : 50u}
-.csparam run_end = {iload < 20m && mode < 0.5 ? 250u : 130u}
+.csparam run_end = {iload < 20m && mode < 0.5 ? 250u : 110u}
 
 * pins and load
 VCE   ce_src 0 {vdd18}

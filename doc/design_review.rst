@@ -299,8 +299,9 @@ table names the run or project row that would catch it again.
        converter decks cap the step at 5 ns, which removed it at 3 to 4 %
        more time points. A charge tolerance of 1 fC also removed it but
        cost 12 to 45 % more.
-     - Project rows period_shortest and period_longest (50 and 150 mA,
-       every corner); vc_kick at 50 and 150 mA.
+     - Project rows period_shortest and period_longest (150 mA at every
+       corner, 50 mA at tt and ss, since 50 mA at ff and 5.5 V is
+       pseudo-PFM in bursts of one pulse); vc_kick at 50 and 150 mA.
    * - D4
      - The floor and HOLD loops' stability was not shown; ea_loop ran with
        VC at 0.6 V, where the floor replica carries nothing.

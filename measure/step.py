@@ -44,12 +44,19 @@ def main(argv):
     parser.add_argument("--step-us", type=float, required=True)
     parser.add_argument("--before-us", type=float, required=True,
                         help="length of the pre-step averaging window")
+    parser.add_argument("--end-us", type=float, default=None,
+                        help="end of the step's record, where a later event begins")
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
     path = os.path.join(waveform.run_folder(), args.file)
     columns = waveform.read(path, ["v(vout)"])
     time, vout = columns["time"], columns["v(vout)"]
+    if args.end_us is not None:
+        if args.end_us * 1e-6 > time[-1]:
+            raise waveform.MeasureError("the record ends before the end of the step's window")
+        inside = time <= args.end_us * 1e-6
+        time, vout = time[inside], vout[inside]
     step, before = args.step_us * 1e-6, args.before_us * 1e-6
     waveform.report({
         "undershoot_mv": undershoot_mv(time, vout, step, before),

@@ -430,3 +430,32 @@ def test_light_load_window_only_in_automatic_mode():
     assert switching.light_load(5e-3, 0)
     assert not switching.light_load(50e-3, 0)
     assert not switching.light_load(0.5e-3, 1)
+
+
+def test_step_window_ends_before_a_later_release(tmp_path):
+    # A dip of 100 mV 20 us after the step, then a deeper one after the
+    # window's end, which the step's figures must not see.
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    vout = np.full_like(time, 1.8)
+    vout[(time > 120e-6) & (time < 130e-6)] = 1.7
+    vout[(time > 250e-6) & (time < 260e-6)] = 1.6
+    write(tmp_path / "wave.txt", {"time": time, "v(vout)": vout})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "measure.step", "--step-us", "100",
+                           "--before-us", "50", "--end-us", "200"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["undershoot_mv"]) == pytest.approx(100.0, abs=0.1)
+    assert float(figures["recovery_us"]) == pytest.approx(30.0, abs=0.2)
+
+
+def test_step_window_past_the_record_fails(tmp_path):
+    time = np.arange(0.0, 150e-6, 0.1e-6)
+    write(tmp_path / "wave.txt", {"time": time, "v(vout)": np.full_like(time, 1.8)})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD18="1.8", PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "measure.step", "--step-us", "100",
+                           "--before-us", "50", "--end-us", "200"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout

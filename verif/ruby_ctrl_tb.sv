@@ -373,6 +373,20 @@ module ruby_ctrl_tb;
         check(clk_falls - falls >= count, $sformatf("%s: %0d cycles of %0d", what, clk_falls - falls, count));
     endtask
 
+    // OV rises a given time into an on-time: the on-time ends and the
+    // oscillator stops at once, and the converter wakes when OV falls.
+    task automatic ov_inside_on_time(input int after_ns, input string what);
+        wait_fall();
+        #(after_ns);
+        ov_value = 1'b1;
+        #(SETTLE_NS);
+        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1,
+              $sformatf("OV did not end the on-time %s", what));
+        check_stopped(5000.0, $sformatf("OV high %s", what));
+        ov_value = 1'b0;
+        check_wake($sformatf("OV fell %s", what));
+    endtask
+
     // Leaked CLK toggles while the bias is absent
     bit leak_toggle = 0;
 
@@ -789,25 +803,11 @@ module ruby_ctrl_tb;
         mode = 1'b1;
         check_wake("MODE before OV");
         run_cycles(3);
-        wait_fall();
-        #100;
-        ov_value = 1'b1;
-        #(SETTLE_NS);
-        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1, "OV did not end the on-time in forced PWM");
-        check_stopped(5000.0, "OV high with MODE high");
-        ov_value = 1'b0;
-        check_wake("OV fell with MODE high and HEAVY low");
+        ov_inside_on_time(100, "with MODE high and HEAVY low");
         run_cycles(3);
         set_vc_between_cycles(0.6);
         run_cycles(3);
-        wait_fall();
-        #300;
-        ov_value = 1'b1;
-        #(SETTLE_NS);
-        check(gate_on === 1'b0 && osc_en === 1'b0 && clk === 1'b1, "OV did not end the on-time with HEAVY high");
-        check_stopped(5000.0, "OV high with MODE and HEAVY high");
-        ov_value = 1'b0;
-        check_wake("OV fell with MODE and HEAVY high");
+        ov_inside_on_time(300, "with MODE and HEAVY high");
         run_cycles(3);
         set_vc_between_cycles(0.36);
         run_cycles(3);

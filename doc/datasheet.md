@@ -17,7 +17,7 @@ The IP has the following pins. Logic levels are those of VDD18.
 | VDD18 | supply | 1.62 to 1.98 V | logic supply, always on |
 | GND, PGND | ground | | analog and power ground, joined on the board |
 | SW | output | -0.5 V to PVIN + 0.7 V | switch node |
-| VOUT | input | 1.8 V | output sense, into the on-chip divider (1.0 uA) |
+| VOUT | input | 1.8 V | output sense, into the on-chip dividers (1.0 uA and 0.4 uA) |
 | VREF | input | 0.800 V | reference; no DC current is drawn |
 | IBIAS | input | 1.00 uA | bias current sunk by the IP, pin near 0.77 V |
 | CE | input | logic | enable, active high |
@@ -39,7 +39,11 @@ VC has a floor a little below the mode threshold (about 0.69 of it above VLO), s
 
 MODE high holds OSC_EN high, and the VC floor moves to about 47 mV below VLO. At light load VC then sits below the valley in most cycles and the converter skips pulses, so the output stays in regulation (forced_light_load) at the cost of the oscillator's and the PWM comparator's running current.
 
-### 3.4 Enable
+### 3.4 Over-voltage skip
+
+ov_cmp compares VOUT, through its own 4.5 MOhm divider, with VREF, and trips near 1.828 V (1.817 to 1.837 V over corners and mismatch, section 4). While it is tripped the logic clears the PWM latch and OSC_EN at once, in either mode, so a load that falls from a running level to a light one cannot keep the converter switching while VC slews down to the mode threshold. The output then waits near the trip and bleeds into the load, and the converter resumes with the error amplifier still in regulation. ov_cmp reads VOUT and not FB, because the amplifier holds FB at VREF for as long as VC is inside its range.
+
+### 3.5 Enable
 
 CE low resets the logic, opens the switch and cuts the bias, and VC keeps most of its value. After CE rises the logic stays in reset until BIAS_OK, about 10 us later, and HOLD parks VC near the automatic floor until then. The first on-time after CE and the output's excursion are project rows (ce_start), two of which are still missed (section 14).
 
@@ -227,9 +231,9 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## 12 Logic
 
-ruby_ctrl holds the PWM latch (set at the falling CLK edge, cleared by PWM_OFF, clear dominant), the burst gate OSC_EN (set at once by HEAVY or MODE, cleared at a rising CLK edge) and the reset from CE and BIAS_OK. It is verified in Icarus by a self-checking testbench of 2655 checks around a behavioural model of the analog side, and by a reset test that starts 32 copies with unknown registers, one for each input state (logic bench, design notes section 10). Both found no failure and no unknown output in the sign-off run.
+ruby_ctrl holds the PWM latch (set at the falling CLK edge, cleared by PWM_OFF, clear dominant), the burst gate OSC_EN (set at once by HEAVY or MODE, cleared at a rising CLK edge, and cleared at once by OV), and the reset from CE and BIAS_OK. While OV is high the latch is held clear, so no on-time starts. It is verified in Icarus by a self-checking testbench of 22617 checks around a behavioural model of the analog side, which includes HEAVY, MODE or OV returning 5 to 60 ns after a rising CLK edge, and by a reset test of 288 vectors that starts copies with unknown registers for each of 32 input states and checks the values that reset must give: GATE_ON low, the PWM latch clear and OSC_EN as MODE asks (logic bench, design notes section 10). Both found no failure and no unknown output in the sign-off run.
 
-The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (flow bench), on a 40.0 by 40.8 um die. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V). The results after routing, from the flow bench of the sign-off run of section 4, are listed below.
+The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scripts (flow bench), on a 40.0 by 40.8 um die. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V). HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and act only through the flip-flops' asynchronous sets and clears, so they are false paths. The setup figure times PWM_OFF against the falling CLK edge, and the hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay. The results after routing, from the flow bench of the sign-off run of section 4, are listed below.
 
 | Figure | Value |
 |---|---|

@@ -386,7 +386,80 @@ Two points stay open. Both timing corners use the flow's one nominal extraction.
 
 **Reset test artifact.** Symptom: 168 unknown outputs, all with OV high. Cause: OV was high while the registers were made unknown, and in the RTL an asynchronous clear acts on its edge while in the cells it acts on its level. Fix: OV rises after the registers are made unknown.
 
-## 11 Run times
+## 11 Review of the built specification
+
+The review of the built specification found the faults D1 to D6 (section 4 of the design review table). D2, the power-on reset, belongs to the power-up work and is still open. The figures below come from `signoff sim` runs of this work on the schematic of every block but the three drawn ones, unless a line names the clean-clone run.
+
+### 11.1 Frequency over mismatch (D1)
+
+The oscillator's charging current came from one 1 uA copy of W/L 10 in weak inversion, and the frequency's sigma over mismatch was near 5 %. The bias block's copy for the oscillator now has the input diode's own geometry (two strings of two nfets of 8/20), and the oscillator's reference and charging mirrors are each four pfets of 20/20 in two series pairs, 1600 um2 a side. Two dummy units on a slow node (kick) give back the channel charge that the charging units take from the mirror gate at each start. The pulse timer's sixteen units are separate instances, and the timing capacitor is two 20.77 um plates, centred for 587 kHz at tt. The other bias copies are strings of two 9.57/12 nfets, which track the input diode within 0.4 % over corners, and a start-up pfet from VDD18 lifts IBIAS until a small copy sees it near 0.9 V, because the larger gates load the pin with about 4 pF.
+
+The osc_run bench now runs 12.5 us and prints the mean of three periods with the shortest and longest. Over 16 samples it gave the figures below (osc_run, schematic).
+
+| Corner | Nominal (kHz) | Lowest (kHz) | Highest (kHz) | Sigma |
+|---|---|---|---|---|
+| tt | 587.3 | 583.9 | 596.8 | 0.55 % |
+| ss | 525.3 | 522.2 | 535.0 | 0.61 % |
+| ff | 665.2 | 661.5 | 674.6 | 0.50 % |
+
+Before, the mode bench's free-running samples gave 494 to 596 kHz at ss and 640 to 736 kHz at ff. The CLK pulse is 60, 64 and 56 ns at tt, ss and ff, against 74 to 82 ns at ss before.
+
+**Mirror kick at start.** Symptom: the first period after a wake was 5.6 % short (osc_run, tt). Cause: the 20/20 charging units' channel charge pulled the mirror gate down 40 mV at each start. Fix: two dummy units on kick, which rises with run.
+
+**Kick dummies driven at stop.** Symptom: early-return CLK pulses as short as 39.8 ns (osc_start, tt). Cause: the dummies' fast edge at stop dropped the mirror 95 mV while the pulse timer ran through the stop. Fix: kick falls slowly through four long nfets.
+
+**Pulse comparator floating while stopped.** Symptom: the oscillator drew 77 uA stopped at ff (osc_run). Cause: with the pulse node at VIN, leakage lifted pulse_right. Fix: an nfet holds pulse_right low while stopped.
+
+**Bias start-up too slow.** Symptom: the copies came up 6 to 8 us after CE, and BIAS_OK moved to 13 to 16 us (bias_check, tt and ss). Cause: the strong-inversion gates put about 4 pF on IBIAS. Fix: the start-up pfet and its detector, and a smaller hold-off capacitor. BIAS_OK now rises 10.0, 11.0 and 9.9 us after CE at tt, ss and ff.
+
+**Bank copies off at ff.** Symptom: the worst copy was 2.1 % from the input diode (bias_check, ff). Fix: copies of 9.57/12, 0.11 to 1.11 % over corners.
+
+### 11.2 The false clock pulse (D3)
+
+Steady at 150 mA and tt held one period of 0.944 us. A rerun that saved the oscillator and the logic showed the order of events. RAMP was about to cross VC, the PWM comparator's second stage was moving, and the solver took a 15 ns step in which the PWM latch's four storage nodes flipped and came back at the next time point. GATE_ON fell for that point, SW fell, and the switch edge tripped the oscillator's comparator at 0.44 V of its 0.8 V swing. With a 2 ns step limit the same run had no short period. The latch's nodes hold under 2 fC, below the default charge tolerance of 10 fC, so the truncation test could not reject the step. On that run, a 5 ns step limit, a charge tolerance of 1 fC with trtol 3, and one of 0.1 fC each removed the pulse. With trtol 7 and 1 fC the pulse came back at another time. A 5 ns limit costs 3 to 4 % more time points at 5 and 50 mA (steady, tt), against 12 to 45 % for a 1 fC tolerance, and a tolerance of 0.4 fC with trtol 7 left the light-load bursts split in two, so steady, step and release cap their step at 5 ns. The steady bench now prints its shortest and longest running period, with rows at 150 mA at every corner and at 50 mA at tt and ss. At ff and 5.5 V, 50 mA is pseudo-PFM with a duty of 11 %, in bursts of one pulse about 3.8 us apart, and an 80 us window held one running period (1.513 us; steady, ff, 50 mA, run of this work), too few for a row; the same load in forced PWM gave 1.5009 to 1.5029 us.
+
+### 11.3 Floor and HOLD loops (D4)
+
+The floor replica's A gates now read VC on their own port (SENSE), which the converter ties to VC and ea_loop breaks with Tian's two injections. ea_loop runs in three states: VC at 0.6 V (the amplifier's loop, broken at INN), VC on its floor with VOUT 30 mV high, and HOLD high, each with MODE low and high. The first cut gave the margins below.
+
+| State | tt | ss | ff |
+|---|---|---|---|
+| floor, MODE low | 51.2 deg, 2.8 MHz | 59.1 deg | 44.8 deg |
+| HOLD, MODE low | 48.1 deg, 6.2 MHz | 56.7 deg | 40.3 deg |
+
+**Floor and HOLD margin.** Symptom: 44.8 and 40.3 deg at ff. Cause: the replica's mirror diode node carries the gates of the diode and both copies (14 um2 at L = 2 um), a pole near 14 MHz against crossovers of 3 to 6 MHz. Halving the copies' ratio cost the park level in HOLD, because the loop gain and the park level both follow the ratio. Fix: the diode and the copies are L = 1 um (diode W = 0.5, floor copies W = 1, hold copy W = 3). The margins are now 62 to 79 deg on the floor and 52 to 75 deg in HOLD over corners and both modes, the floor sits 39 to 72 mV above VLO and the trip less the floor is 45.1 mV or more over 48 samples (floor bench, first cut 40.8 mV). HOLD parks VC 43 to 84 mV above VLO in ea_swing (it was 84 to 125 mV).
+
+The pfet mirror of the folded cascode has 238 mV of source-drain voltage above its saturation voltage at ss (0.47 V against 0.23 V), 284 mV at tt and 343 mV at ff, with VC at 0.6 V (ea_loop, row ea_mirror_headroom).
+
+### 11.4 Clock pulse (D5)
+
+In osc, OSC_EN low now sets the clock latch, and only the pulse timer clears it. The pulse node keeps charging through a stop, so a begun pulse runs to its end, and after a stop longer than the pulse CLK falls about 4 ns after OSC_EN returns. osc_start drops OSC_EN at six rising CLK edges and raises it 5 to 60 ns later. The shortest CLK pulse is 59.9, 63.2 and 55.4 ns at tt, ss and ff (osc_start, schematic), and first_pulse_us is 1.58, 1.75 and 1.40 us. The logic bench's oscillator model follows this (section 10).
+
+### 11.5 Over-voltage skip (D6)
+
+ov_cmp reads VOUT through its own divider of nine identical 500 kOhm res_high_po units (five over four, 0.40 uA from VOUT), compensated by a 12 um MIM plate across the top part. A preamplifier of six A fingers on the tap against five B fingers on VREF (W/L 4/12, row order D A B A B A B A B A B A D) gives the tap about 12 mV above VREF at the trip, into 2 MOhm res_high_po loads for a gain near 9, and mode_cmp's two stages follow. While OV is high the logic clears the PWM latch and OSC_EN at once, and HOLD stays low, so the error amplifier keeps regulating while VOUT bleeds. The figures below come from ov_trip with 16 samples (schematic).
+
+| Corner | Trip, nominal (V) | Trip over 16 samples (V) | Sigma (mV) | Delay (us) | Supply (uA) |
+|---|---|---|---|---|---|
+| tt | 1.8275 | 1.8198 to 1.8333 | 3.5 | 0.40 to 0.42 | 2.26 |
+| ss | 1.8247 | 1.8171 to 1.8302 | 3.4 | 0.39 to 0.41 | 2.13 |
+| ff | 1.8312 | 1.8233 to 1.8372 | 3.7 | 0.37 to 0.40 | 2.52 |
+
+The falling trip lies 1.5 to 1.7 mV below the rising one at the bench's 1 mV/us, which is the comparator's delay. After a release from 150 mA to 0.5 mA at ss, VOUT rises at about 7 mV/us until OV trips at 1.8248 V, 6 us after the release. OSC_EN and the gate stop at once, VOUT stays near 1.825 V, and VC slews down at about 2 mV/us. When OV falls 66 us later one burst at the still high duty lifts VOUT back to the trip, and OV then holds until VC is near the floor (release bench, run of this work). Before, VOUT reached 1.878 V at ss. The idle current rose from 17.3 to 19.4 uA at tt.
+
+**mode_cmp's topology too slow.** Symptom: 1.2 us of delay at 3 mV/us on the tap with a 0.5 uA tail. Cause: 12 mV below the trip the first stage's D2 rests near ground and must slew about 0.7 V. Fix: the resistor-loaded preamplifier, whose outputs stay linear.
+
+**Uncompensated divider.** Symptom: 0.71 us of delay (ov_trip, tt). Cause: about 0.37 pF at the tap from the pair's gates and the units' own poly capacitance. Fix: the MIM plate across the top part.
+
+**Delay understated.** Symptom: measured from the 1 mV/us trip the delay was 0.35 to 0.37 us, but from the static trip 0.45 to 0.48 us. Cause: each slow crossing lags by about 0.7 mV. Fix: the delay is taken from the midpoint of the rising and falling crossings, and the second stage's nfet is W/L 0.5/0.5, which gives 0.37 to 0.42 us.
+
+**A gate-only slip is nearly invisible.** Wiring only one finger's gate to the other input moves the trip by 6 mV, because either way the ratio becomes 5 to 4. The planted fault moves a whole finger (7 to 4), which moves the trip by 50 to 70 mV, and LVS will catch a gate-only slip once the block is drawn.
+
+### 11.6 Output spread over mismatch
+
+The regulation bench closes the loop at DC around the error amplifier, its network, the bias block and its divider, with VC driving VOUT through the modulator's DC gain. Over 16 samples VOUT lay within 1.7822 to 1.8108 V, with a sigma of 6.4 to 6.9 mV (regulation, schematic).
+
+## 12 Run times
 
 Each bench's run time in the clean-clone run of commit 869628c is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 18 min 43 s of wall time and 120 CPU-minutes, and the ruby_burst configuration's spec check 1008 s of it.
 
