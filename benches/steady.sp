@@ -14,6 +14,13 @@ steady: whole converter at a constant load
 .csparam run_start = {iload < 20m && mode < 0.5 ? 100u : 50u}
 .csparam run_end = {iload < 20m && mode < 0.5 ? 250u : 110u}
 
+* The step is capped at 5 ns. With 20 ns the solver once left the PWM
+* latch's storage nodes flipped for one time point, a false clock pulse.
+* Light loads in automatic mode get 2 ns: with 5 ns the oscillator's clock
+* latch flipped in one step three times at ss and 5 mA, as SW rang up after
+* the diode stopped, and OSC_EN once jumped for under a nanosecond at ff.
+.csparam tmax = {iload < 20m && mode < 0.5 ? 2n : 5n}
+
 * pins and load
 VCE   ce_src 0 {vdd18}
 RCE   ce_src ce 1k
@@ -26,9 +33,7 @@ ILOAD vout 0 pwl(0 0 1u {iload})
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(sw) v(xdut.vc) v(xdut.ramp) v(xdut.clk) v(xdut.osc_en) v(xdut.gate_on) v(xdut.ov) i(VMREF)
-* The step is capped at 5 ns. With 20 ns the solver once left the PWM
-* latch's storage nodes flipped for one time point, a false clock pulse.
-tran 5n $&run_end 0 5n
+tran $&tmax $&run_end 0 $&tmax
 
 * figures over the settled window
 meas tran vout_v avg v(vout) from=$&run_start to=$&run_end

@@ -298,10 +298,14 @@ table names the run or project row that would catch it again.
        point the PWM latch's storage nodes flipped and came back. The
        converter decks cap the step at 5 ns, which removed it at 3 to 4 %
        more time points. A charge tolerance of 1 fC also removed it but
-       cost 12 to 45 % more.
+       cost 12 to 45 % more. At light load 5 ns was not enough: the
+       oscillator's clock latch flipped in one step three times at ss and
+       5 mA, so steady caps light loads at 2 ns.
      - Project rows period_shortest and period_longest (150 mA at every
        corner, 50 mA at tt and ss, since 50 mA at ff and 5.5 V is
-       pseudo-PFM in bursts of one pulse); vc_kick at 50 and 150 mA.
+       pseudo-PFM in bursts of one pulse); period_shortest_5ma and
+       period_longest_5ma (ss, inside bursts of several cycles); vc_kick at
+       50 and 150 mA.
    * - D4
      - The floor and HOLD loops' stability was not shown; ea_loop ran with
        VC at 0.6 V, where the floor replica carries nothing.
@@ -327,7 +331,8 @@ table names the run or project row that would catch it again.
      - ov_cmp reads VOUT through its own divider and stops switching while
        VOUT is above 1.811 to 1.844 V. It cannot read FB, which the
        amplifier holds at VREF while VC is inside its range.
-     - Project rows light_release_vout_max, light_release_vout_late,
-       light_release_vout_min, release_vout_max, ov_threshold and ov_delay
-       (16 samples at every corner), steady_ov_trips; the finger-swap
-       fault.
+     - Project rows light_release_vout_max, light_release_vout_late and
+       light_release_vout_min (release bench), release_vout_max and
+       release_vout_min (step bench, 100 us after its step), ov_threshold
+       and ov_delay (16 samples at every corner), steady_ov_trips; the
+       finger-swap fault.

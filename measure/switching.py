@@ -61,6 +61,28 @@ def kick_mv(time, vc, clock_rises, before=100e-9, after=300e-9):
     return 1e3 * max(dips)
 
 
+# An OSC_EN high shorter than this is a runt, not a wake: every wake holds at
+# least one CLK pulse, which is 55 ns or more at every corner.
+RUNT_S = 20e-9
+
+
+def wakes_and_runts(time, osc_en, level):
+    """Rising OSC_EN edges that start a burst, and the runts, as two arrays.
+
+    A high interval shorter than RUNT_S that ends inside the record is a
+    runt. A record that starts with OSC_EN high has no wake at its start.
+    """
+    wakes, runts = [], []
+    for start, end in waveform.high_intervals(time, osc_en, level):
+        if start == time[0]:
+            continue
+        if end - start < RUNT_S and end < time[-1]:
+            runts.append(start)
+        else:
+            wakes.append(start)
+    return np.array(wakes), np.array(runts)
+
+
 def light_load(iload, mode):
     """Pseudo-PFM loads, whose burst spacing settles over about 75 us."""
     return iload < 20e-3 and mode < 0.5
@@ -100,8 +122,10 @@ def measure(columns, vdd18, start, end):
 
     # Burst spacing, printed in pseudo-PFM only, where OSC_EN has gaps. The
     # count covers the window alone, so a start-up burst is not counted.
-    wakes = waveform.crossings(time, columns["v(osc_en)"], half, +1)
+    # Runts of OSC_EN are counted on their own and start no burst.
+    wakes, runts = wakes_and_runts(time, columns["v(osc_en)"], half)
     figures["bursts"] = float(np.count_nonzero((wakes >= start) & (wakes <= end)))
+    figures["osc_en_runts"] = float(np.count_nonzero((runts >= start) & (runts <= end)))
     if len(wakes) >= 3:
         figures["burst_first_us"], figures["burst_last_us"] = burst_spacing_us(wakes)
     return figures

@@ -459,3 +459,22 @@ def test_step_window_past_the_record_fails(tmp_path):
                           env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def test_osc_en_runt_starts_no_burst():
+    # A 4 ns OSC_EN runt 4 ns before a real wake, as a one-point jump of the
+    # solver gave at ff and 5 mA, counts as a runt and not as a burst.
+    bursts = [(20e-6, 21.6e-6), (60e-6, 60.004e-6), (60.008e-6, 61.6e-6), (90e-6, 91.6e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 10e-6, 108e-6)
+    assert figures["bursts"] == 3
+    assert figures["osc_en_runts"] == 1
+    wakes, runts = switching.wakes_and_runts(*[converter(600e3, 0.2, bursts, span=110e-6)[k]
+                                               for k in ("time", "v(osc_en)")], VDD18 / 2)
+    assert list(np.round(np.diff(wakes) * 1e6, 3)) == [40.008, 29.992]
+    assert runts.size == 1
+
+
+def test_no_runt_in_clean_bursts():
+    bursts = [(start, start + 1.6e-6) for start in np.arange(5e-6, 100e-6, 15e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)
+    assert figures["osc_en_runts"] == 0

@@ -21,44 +21,59 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | vout_tt | 1.746 to 1.854 | V | 1.8 |  |  | transistors, core extracted |
-| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 | transistors, core extracted |
-| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 | transistors, core extracted |
-| pfm_ripple | at most 40 | mV | 3.327 | 5.489 | 9.541 | transistors, core extracted |
-| pfm_ripple_tt | at most 40 | mV | 3.327 |  |  | transistors, core extracted |
-| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 | transistors, core extracted |
-| step_recovery | at most 100 | us | 0 | 49.71 | 0 | transistors, core extracted |
-| idle_current | at most 30 | uA | 17.26 |  |  | transistors, core extracted |
-| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 | transistors, core extracted |
-| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 | transistors, core extracted |
-| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 | transistors, core extracted |
-| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 | transistors, core extracted |
-| loop_phase_margin | at least 45 | deg | 62.29 | 58.59 | 59.81 | model, block benches on the core extracted |
-| model_ripple | at most 40 | mV | 2.967 |  |  | model, block benches on the core extracted |
-| model_eff_2ma | at least 75 | % |  | 87.93 |  | model, block benches on the core extracted |
-| model_pfm_gain | at least 10 | points | 22.18 | 20.2 | 24.59 | model, block benches on the core extracted |
+| vout | 1.746 to 1.854 | V | 1.8 | 1.797 | 1.797 | transistors, core extracted |
+| pwm_freq | 510 to 690 | kHz | 587 | 524.7 | 665.7 | transistors, core extracted |
+| pwm_freq_mismatch | 510 to 690 | kHz | 583.9 | 522.2 | 674.6 | transistors, core extracted |
+| vout_mismatch | 1.746 to 1.854 | V | 1.788 | 1.788 | 1.786 | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.057 | 4.64 | 9.544 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.057 |  |  | transistors, core extracted |
+| step_undershoot | at most 150 | mV | 37.01 | 63.97 | 8.589 | transistors, core extracted |
+| step_recovery | at most 100 | us | 0 | 49.66 | 0 | transistors, core extracted |
+| idle_current | at most 30 | uA | 19.27 |  |  | transistors, core extracted |
+| mode_threshold | 10 to 30 | % | 17.48 | 16.28 | 21.74 | transistors, core extracted |
+| mode_threshold_mismatch | 10 to 30 | % | 15.96 | 14.06 | 23.62 | transistors, core extracted |
+| ea_phase_margin | at least 45 | deg | 54.6 | 59.19 | 50.55 | transistors, core extracted |
+| osc_start | at most 2.0 | us | 1.575 | 1.749 | 1.398 | transistors, core extracted |
+| loop_phase_margin | at least 45 | deg | 62.24 | 58.33 | 59.75 | model, block benches on the core extracted |
+| model_ripple | at most 40 | mV | 2.983 |  |  | model, block benches on the core extracted |
+| model_eff_2ma | at least 75 | % |  | 87.95 |  | model, block benches on the core extracted |
+| model_pfm_gain | at least 10 | points | 21.81 | 20.01 | 24.07 | model, block benches on the core extracted |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
-| flow_setup_slack | at least 0 | ns | 19.25 |  |  | routed layout of the logic |
-| flow_hold_slack | at least 0 | ns | 0.131 |  |  | routed layout of the logic |
+| flow_setup_slack | at least 0 | ns | 19.99 |  |  | routed layout of the logic |
+| flow_hold_slack | at least 0 | ns | 0.456 |  |  | routed layout of the logic |
 | flow_violations | at most 0 |  | 0 |  |  | routed layout of the logic |
-| vref_pin_current | at most 0.4 | uA | 8.509e-05 | 0.0001707 | 0.0001902 | transistors, core extracted |
+| release_vout_max | at most 1.854 | V | 1.828 | 1.825 | 1.809 | transistors, core extracted |
+| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.79 | transistors, core extracted |
+| light_release_vout_max | at most 1.854 | V | 1.83 | 1.826 | 1.814 | transistors, core extracted |
+| light_release_vout_late | at most 1.83 | V | 1.827 | 1.824 | 1.811 | transistors, core extracted |
+| light_release_vout_min | at least 1.746 | V | 1.798 | 1.797 | 1.796 | transistors, core extracted |
+| ce_start_max_on | at most 0.5 | us | 0.5908 | 0.763 | 0.45 | transistors, core extracted |
+| ce_start_vout_rise | at most 1 | % | 0.5173 | 0.5302 | 0.5441 | transistors, core extracted |
+| ce_start_vout_drop | at most 1 | % | 0.8073 | 0.5839 | 1.556 | transistors, core extracted |
+| forced_light_load | 1.746 to 1.854 | V | 1.813 | 1.807 | 1.819 | transistors, core extracted |
+| vref_pin_current | at most 0.4 | uA | 8.782e-05 | 0.0001594 | 3.828e-05 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 9 | 5 | transistors, core extracted |
+| vc_kick | at most 20 | mV | 2.69 | 4.299 | 19.34 | transistors, core extracted |
+| period_shortest | 1.45 to 1.96 | us | 1.703 | 1.906 | 1.501 | transistors, core extracted |
+| period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
+| period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
-| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 | transistors, core extracted |
-| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 | transistors, core extracted |
-| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 | transistors, core extracted |
-| steady_bursts | at least 3 |  | 12 | 7 | 5 | transistors, core extracted |
-| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 | transistors, core extracted |
-| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 | transistors, core extracted |
-| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 | transistors, core extracted |
-| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 | transistors, core extracted |
-| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 | transistors, core extracted |
-| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 | transistors, core extracted |
-| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 | transistors, core extracted |
+| clk_pulse_shortest | at least 50 | ns | 59.91 | 63.2 | 55.43 | transistors, core extracted |
+| ea_floor_phase_margin | at least 45 | deg | 68.68 | 76.12 | 62.04 | transistors, core extracted |
+| ea_hold_phase_margin | at least 45 | deg | 60.53 | 70.5 | 52.11 | transistors, core extracted |
+| ea_mirror_headroom | at least 0 | mV | 284.1 | 238.2 | 343 | transistors, core extracted |
+| floor_margin | at least 0 | mV | 47.79 | 44.57 | 54.25 | transistors, core extracted |
+| mode_threshold_rising_3sigma | 10 to 30 | % | 16.8 | 15.03 | 24.86 | transistors, core extracted |
+| mode_threshold_falling_3sigma | 10 to 30 | % | 14.8 | 12.12 | 16.39 | transistors, core extracted |
+| ov_threshold | 1.811 to 1.844 | V | 1.82 | 1.817 | 1.837 | transistors, core extracted |
+| ov_delay | at most 0.5 | us | 0.4195 | 0.4103 | 0.3979 | transistors, core extracted |
 | pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 | block alone, extracted |
-| pwm_kick | at most 20 | mV | 3.826 | 2.963 | 5.139 | block alone, extracted |
-| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  | block alone, extracted |
-| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
+| pwm_kick | at most 20 | mV | 3.999 | 3.3 | 5.232 | block alone, extracted |
+| mode_cmp_threshold | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
 | ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
 The model's ripple at 5 mA and tt is within 11 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Three project rows are missed and stand in signoff/pending with their figures: release_vout_max (1.863 V at ss), ce_start_max_on (0.56 us at ss) and ce_start_vout_drop (1.53 % at ff). The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.

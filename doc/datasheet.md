@@ -54,44 +54,59 @@ The table below gives each row's worst figure at each corner and its source. The
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | vout_tt | 1.746 to 1.854 | V | 1.8 |  |  | transistors, core extracted |
-| vout | 1.746 to 1.854 | V | 1.802 | 1.798 | 1.797 | transistors, core extracted |
-| pwm_freq | 510 to 690 | kHz | 589.9 | 529.7 | 673 | transistors, core extracted |
-| pfm_ripple | at most 40 | mV | 3.327 | 5.489 | 9.541 | transistors, core extracted |
-| pfm_ripple_tt | at most 40 | mV | 3.327 |  |  | transistors, core extracted |
-| step_undershoot | at most 150 | mV | 36.78 | 64.07 | 12.42 | transistors, core extracted |
-| step_recovery | at most 100 | us | 0 | 49.71 | 0 | transistors, core extracted |
-| idle_current | at most 30 | uA | 17.26 |  |  | transistors, core extracted |
-| mode_threshold | 10 to 30 | % | 17.5 | 16.14 | 21.61 | transistors, core extracted |
-| mode_threshold_mismatch | 10 to 30 | % | 15.89 | 13.98 | 24.69 | transistors, core extracted |
-| ea_phase_margin | at least 45 | deg | 54.55 | 59.15 | 50.49 | transistors, core extracted |
-| osc_start | at most 2.0 | us | 1.58 | 1.767 | 1.384 | transistors, core extracted |
-| loop_phase_margin | at least 45 | deg | 62.29 | 58.59 | 59.81 | model, block benches on the core extracted |
-| model_ripple | at most 40 | mV | 2.967 |  |  | model, block benches on the core extracted |
-| model_eff_2ma | at least 75 | % |  | 87.93 |  | model, block benches on the core extracted |
-| model_pfm_gain | at least 10 | points | 22.18 | 20.2 | 24.59 | model, block benches on the core extracted |
+| vout | 1.746 to 1.854 | V | 1.8 | 1.797 | 1.797 | transistors, core extracted |
+| pwm_freq | 510 to 690 | kHz | 587 | 524.7 | 665.7 | transistors, core extracted |
+| pwm_freq_mismatch | 510 to 690 | kHz | 583.9 | 522.2 | 674.6 | transistors, core extracted |
+| vout_mismatch | 1.746 to 1.854 | V | 1.788 | 1.788 | 1.786 | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.057 | 4.64 | 9.544 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.057 |  |  | transistors, core extracted |
+| step_undershoot | at most 150 | mV | 37.01 | 63.97 | 8.589 | transistors, core extracted |
+| step_recovery | at most 100 | us | 0 | 49.66 | 0 | transistors, core extracted |
+| idle_current | at most 30 | uA | 19.27 |  |  | transistors, core extracted |
+| mode_threshold | 10 to 30 | % | 17.48 | 16.28 | 21.74 | transistors, core extracted |
+| mode_threshold_mismatch | 10 to 30 | % | 15.96 | 14.06 | 23.62 | transistors, core extracted |
+| ea_phase_margin | at least 45 | deg | 54.6 | 59.19 | 50.55 | transistors, core extracted |
+| osc_start | at most 2.0 | us | 1.575 | 1.749 | 1.398 | transistors, core extracted |
+| loop_phase_margin | at least 45 | deg | 62.24 | 58.33 | 59.75 | model, block benches on the core extracted |
+| model_ripple | at most 40 | mV | 2.983 |  |  | model, block benches on the core extracted |
+| model_eff_2ma | at least 75 | % |  | 87.95 |  | model, block benches on the core extracted |
+| model_pfm_gain | at least 10 | points | 21.81 | 20.01 | 24.07 | model, block benches on the core extracted |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
-| flow_setup_slack | at least 0 | ns | 19.25 |  |  | routed layout of the logic |
-| flow_hold_slack | at least 0 | ns | 0.131 |  |  | routed layout of the logic |
+| flow_setup_slack | at least 0 | ns | 19.99 |  |  | routed layout of the logic |
+| flow_hold_slack | at least 0 | ns | 0.456 |  |  | routed layout of the logic |
 | flow_violations | at most 0 |  | 0 |  |  | routed layout of the logic |
-| vref_pin_current | at most 0.4 | uA | 8.509e-05 | 0.0001707 | 0.0001902 | transistors, core extracted |
+| release_vout_max | at most 1.854 | V | 1.828 | 1.825 | 1.809 | transistors, core extracted |
+| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.79 | transistors, core extracted |
+| light_release_vout_max | at most 1.854 | V | 1.83 | 1.826 | 1.814 | transistors, core extracted |
+| light_release_vout_late | at most 1.83 | V | 1.827 | 1.824 | 1.811 | transistors, core extracted |
+| light_release_vout_min | at least 1.746 | V | 1.798 | 1.797 | 1.796 | transistors, core extracted |
+| ce_start_max_on | at most 0.5 | us | 0.5908 | 0.763 | 0.45 | transistors, core extracted |
+| ce_start_vout_rise | at most 1 | % | 0.5173 | 0.5302 | 0.5441 | transistors, core extracted |
+| ce_start_vout_drop | at most 1 | % | 0.8073 | 0.5839 | 1.556 | transistors, core extracted |
+| forced_light_load | 1.746 to 1.854 | V | 1.813 | 1.807 | 1.819 | transistors, core extracted |
+| vref_pin_current | at most 0.4 | uA | 8.782e-05 | 0.0001594 | 3.828e-05 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 9 | 5 | transistors, core extracted |
+| vc_kick | at most 20 | mV | 2.69 | 4.299 | 19.34 | transistors, core extracted |
+| period_shortest | 1.45 to 1.96 | us | 1.703 | 1.906 | 1.501 | transistors, core extracted |
+| period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
+| period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
-| ce_start_max_on | at most 0.5 | us | 0.5348 | 0.5617 | 0.3987 | transistors, core extracted |
-| ce_start_vout_rise | at most 1 | % | 0.5734 | 0.5554 | 0.5978 | transistors, core extracted |
-| ce_start_vout_drop | at most 1 | % | 0.7701 | 0.6948 | 1.533 | transistors, core extracted |
-| steady_bursts | at least 3 |  | 12 | 7 | 5 | transistors, core extracted |
-| vc_kick | at most 20 | mV | 1.548 | 1.34 | 1.574 | transistors, core extracted |
-| forced_light_load | 1.746 to 1.854 | V | 1.812 | 1.806 | 1.818 | transistors, core extracted |
-| release_vout_max | at most 1.854 | V | 1.84 | 1.863 | 1.809 | transistors, core extracted |
-| release_vout_min | at least 1.746 | V | 1.79 | 1.79 | 1.791 | transistors, core extracted |
-| floor_margin | at least 0 | mV | 45.39 | 40.81 | 52.45 | transistors, core extracted |
-| mode_threshold_rising_3sigma | 10 to 30 | % | 23.85 | 14.42 | 26.19 | transistors, core extracted |
-| mode_threshold_falling_3sigma | 10 to 30 | % | 14.43 | 12.37 | 24.01 | transistors, core extracted |
+| clk_pulse_shortest | at least 50 | ns | 59.91 | 63.2 | 55.43 | transistors, core extracted |
+| ea_floor_phase_margin | at least 45 | deg | 68.68 | 76.12 | 62.04 | transistors, core extracted |
+| ea_hold_phase_margin | at least 45 | deg | 60.53 | 70.5 | 52.11 | transistors, core extracted |
+| ea_mirror_headroom | at least 0 | mV | 284.1 | 238.2 | 343 | transistors, core extracted |
+| floor_margin | at least 0 | mV | 47.79 | 44.57 | 54.25 | transistors, core extracted |
+| mode_threshold_rising_3sigma | 10 to 30 | % | 16.8 | 15.03 | 24.86 | transistors, core extracted |
+| mode_threshold_falling_3sigma | 10 to 30 | % | 14.8 | 12.12 | 16.39 | transistors, core extracted |
+| ov_threshold | 1.811 to 1.844 | V | 1.82 | 1.817 | 1.837 | transistors, core extracted |
+| ov_delay | at most 0.5 | us | 0.4195 | 0.4103 | 0.3979 | transistors, core extracted |
 | pwm_cmp_delay | at most 60 | ns | 22.61 | 25.87 | 20.12 | block alone, extracted |
-| pwm_kick | at most 20 | mV | 3.826 | 2.963 | 5.139 | block alone, extracted |
-| mode_cmp_threshold | 10 to 30 | % | 17.66 |  |  | block alone, extracted |
-| mode_cmp_threshold_corners | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
+| pwm_kick | at most 20 | mV | 3.999 | 3.3 | 5.232 | block alone, extracted |
+| mode_cmp_threshold | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
 | ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
 The model's ripple at 5 mA and tt is 2.97 mV against the transistors' 3.33 mV, an error of 11 % (the specification allows 20 %). Three project rows are missed, and section 14 lists them.
@@ -183,6 +198,10 @@ The load steps from 5 to 100 mA at 60 us. The oscillator runs from the first bur
 
 ![load step](plots/step_tt.png)
 
+The load falls from 150 to 0.5 mA at 60 us, at ss. VOUT rises at about 7 mV/us until ov_cmp trips, 6 us after the release, near 1.826 V. OSC_EN and the gate stop at once, VOUT holds near the trip and bleeds into the load, and VC slews down at about 2 mV/us. Twice OV falls for one burst, which lifts VOUT back to the trip, and OV falls for good about 145 us after the release, when VC is near the floor. VOUT stays at or below 1.826 V throughout and is at 1.824 V 100 to 150 us after the release.
+
+![load release](plots/release_ss.png)
+
 ## 9 Mode threshold over mismatch
 
 The mode threshold was simulated on 16 fixed-seed mismatch samples at each corner (mode bench, untrimmed, sign-off run of section 4). The table and the plot were generated by scripts/mode_distribution.py.
@@ -200,21 +219,22 @@ The mode threshold was simulated on 16 fixed-seed mismatch samples at each corne
 
 ## 10 Supply current
 
-The blocks and their supply currents between bursts are listed below. Each block's current comes from a `signoff sim` run of the bench named beside it, made while that block was designed, on its schematic.
+The blocks and their supply currents between bursts are listed below. Each block's current comes from a `signoff sim` run of the bench named beside it, on its schematic; the bias, osc and ov_cmp figures from runs of this revision, the others from runs made while those blocks were designed.
 
 | Block | Circuit | Supply current at 3.6 V, 27 C |
 |---|---|---|
-| bias | IBIAS into an nfet diode, cascoded 1 uA copies, BIAS_OK detector with a 10 us hold-off | 1.1 uA (bias_check, tt) |
+| bias | IBIAS into two strings of nfet diodes, six cascoded 1 uA copies in strong inversion, start-up pfet, BIAS_OK detector with a 10 us hold-off | 1.1 uA (bias_check, tt) |
 | error_amp | folded cascode, degenerated PMOS pair, common-source second stage, Miller, VC floor from a replica of mode_cmp's fingers | 10.5 uA (ea_swing, tt) |
 | loop_filter | divider 1 MOhm / 0.8 MOhm, type III network, 17.8 pF of MIM | 1.0 uA from VOUT |
-| osc | cascoded charging current into 1.8 pF, compared with VREF, 60 ns reset pulse | 0.96 uA stopped (osc_run, tt) |
+| osc | cascoded charging current from 20/20 pfet units into two MIM plates, compared with VREF, 60 ns reset pulse that runs to its end | 0.95 uA stopped (osc_run, tt) |
 | ramp | 5 uA into 12.6 pF on a 0.3 V res_high_po pedestal, valley copy VLO from four matched units | 1.9 uA stopped (osc_run, tt) |
 | pwm_cmp | two-stage PMOS-input comparator, RC filter on VC, tail raised from 1 to 15 uA while running | 3.5 uA idle (cmp_delay, tt) |
 | mode_cmp | same topology, 6 to 2 unit fingers | 3.4 uA (cmp_offset, tt) |
+| ov_cmp | VOUT through a 4.5 MOhm res_high_po divider against VREF, six-to-five finger preamplifier on 2 MOhm loads, mode_cmp's two stages | 2.26 uA, and 0.40 uA from VOUT (ov_trip, tt) |
 | gate_drv | ratioed level shifter, five-stage taper, 21 mm power pfet | leakage only |
 | ruby_ctrl | 7 sky130_fd_sc_hd cells (9 with the flow's tie cells) | leakage only |
 
-The converter's supply current between bursts is 17.3 uA at tt (idle bench, VIN, PVIN and VDD18 together). With the oscillator running and the switch not toggling, the controller draws 57 uA (model bench, controller deck, tt, sign-off run of section 4), and every switch cycle takes 129 pC of gate charge from PVIN.
+The converter's supply current between bursts is 19.3 uA at tt (idle bench, VIN, PVIN and VDD18 together, sign-off run of section 4); ov_cmp raised it from 17.3 uA. With the oscillator running and the switch not toggling, the controller draws 57 uA (model bench, controller deck, tt, sign-off run of section 4), and every switch cycle takes 129 pC of gate charge from PVIN.
 
 ## 11 Noise
 

@@ -418,6 +418,10 @@ Before, the mode bench's free-running samples gave 494 to 596 kHz at ss and 640 
 
 Steady at 150 mA and tt held one period of 0.944 us. A rerun that saved the oscillator and the logic showed the order of events. RAMP was about to cross VC, the PWM comparator's second stage was moving, and the solver took a 15 ns step in which the PWM latch's four storage nodes flipped and came back at the next time point. GATE_ON fell for that point, SW fell, and the switch edge tripped the oscillator's comparator at 0.44 V of its 0.8 V swing. With a 2 ns step limit the same run had no short period. The latch's nodes hold under 2 fC, below the default charge tolerance of 10 fC, so the truncation test could not reject the step. On that run, a 5 ns step limit, a charge tolerance of 1 fC with trtol 3, and one of 0.1 fC each removed the pulse. With trtol 7 and 1 fC the pulse came back at another time. A 5 ns limit costs 3 to 4 % more time points at 5 and 50 mA (steady, tt), against 12 to 45 % for a 1 fC tolerance, and a tolerance of 0.4 fC with trtol 7 left the light-load bursts split in two, so steady, step and release cap their step at 5 ns. The steady bench now prints its shortest and longest running period, with rows at 150 mA at every corner and at 50 mA at tt and ss. At ff and 5.5 V, 50 mA is pseudo-PFM with a duty of 11 %, in bursts of one pulse about 3.8 us apart, and an 80 us window held one running period (1.513 us; steady, ff, 50 mA, run of this work), too few for a row; the same load in forced PWM gave 1.5009 to 1.5029 us.
 
+**Clock latch flipped at light load.** Symptom: in the clean-clone run of 90ea3c5, steady at ss and 5 mA held three clock periods of 0.467, 0.553 and 0.660 us inside bursts of several cycles, and steady at ff and 5 mA held one OSC_EN high for 0.2 ns, 3 ns before a wake, which the burst count took as a burst of its own. No row judged either: the period rows sat at 50 and 150 mA, where these corners never showed it. Cause: at 157.067 us of the ss run, the oscillator's clock latch (hold and hold_b) flipped within one 5 ns step while SW rang up at about 0.2 V/ns after the diode stopped conducting. The timing node was at 0.22 V against 0.8 V, and neither main_trip, stop nor the pulse timer moved before the flip, so no circuit path set it (a rerun of that stretch that saved every node). Reruns of both cases with a 2 ns step cap had neither, which points at the solver, as in 11.2. Fix: steady caps the step at 2 ns for light loads in automatic mode, where those reruns gave periods of 1.887 to 1.906 us at ss and no runt at ff, at about 1.3 times the run time. The burst count now leaves out OSC_EN highs shorter than 20 ns and prints them as osc_en_runts, and rows hold the periods inside bursts at ss and 5 mA (period_shortest_5ma, period_longest_5ma). The step, release and ce_start benches keep 5 ns and have no period rows.
+
+**vc_kick at ff and 50 mA near its limit.** At ff and 5.5 V, 50 mA is pseudo-PFM, and the kick at a wake is 19.34 mV with a 5 ns step and 19.99 mV with 2 ns (steady, ff, 50 mA, reruns of this work), against 20 mV. The row passes in the sign-off run with the 5 ns step; the margin is too small to trust.
+
 ### 11.3 Floor and HOLD loops (D4)
 
 The floor replica's A gates now read VC on their own port (SENSE), which the converter ties to VC and ea_loop breaks with Tian's two injections. ea_loop runs in three states: VC at 0.6 V (the amplifier's loop, broken at INN), VC on its floor with VOUT 30 mV high, and HOLD high, each with MODE low and high. The first cut gave the margins below.
