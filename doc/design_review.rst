@@ -303,9 +303,9 @@ table names the run or project row that would catch it again.
        5 mA, so steady caps light loads at 2 ns.
      - Project rows period_shortest and period_longest (150 mA at every
        corner, 50 mA at tt and ss, since 50 mA at ff and 5.5 V is
-       pseudo-PFM in bursts of one pulse); period_shortest_5ma and
-       period_longest_5ma (ss, inside bursts of several cycles); vc_kick at
-       50 and 150 mA.
+       pseudo-PFM in bursts of one pulse); periods_outside_band (5, 50 and
+       150 mA at every corner, inside bursts as well); vc_kick at 50 and
+       150 mA.
    * - D4
      - The floor and HOLD loops' stability was not shown; ea_loop ran with
        VC at 0.6 V, where the floor replica carries nothing.

@@ -88,7 +88,7 @@ def light_load(iload, mode):
     return iload < 20e-3 and mode < 0.5
 
 
-def measure(columns, vdd18, start, end):
+def measure(columns, vdd18, start, end, band=None):
     time = columns["time"]
     inside = (time >= start) & (time <= end)
     if inside.sum() < 10:
@@ -110,6 +110,12 @@ def measure(columns, vdd18, start, end):
         figures["period_max_us"] = 1e6 * float(periods.max())
     else:
         print("note: no run of three clock periods; fsw_khz not printed", file=sys.stderr)
+    # Running periods outside the band, at any load: bursts of one cycle have
+    # none, so the count is zero there, and one false reset makes it one.
+    if band is not None:
+        low, high = band[0] * 1e-6, band[1] * 1e-6
+        figures["periods_outside"] = float(np.count_nonzero((periods < low) | (periods > high)))
+        figures["running_periods"] = float(periods.size)
 
     if "v(vc)" in columns:
         figures["vc_kick_mv"] = kick_mv(window["time"], window["v(vc)"], rises)
@@ -138,6 +144,8 @@ def main(argv):
                         help="window start below 20 mA with MODE low, where the bursts settle later")
     parser.add_argument("--end-us", type=float,
                         help="end of the window; the end of the record when left out")
+    parser.add_argument("--band-us", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="period band; the running periods outside it are counted")
     parser.add_argument("--file", default="wave.txt")
     args = parser.parse_args(argv)
 
@@ -149,7 +157,7 @@ def main(argv):
     if args.light_start_us is not None and light_load(waveform.parameter("ILOAD"),
                                                       waveform.parameter("MODE", 0.0)):
         start = args.light_start_us
-    figures = measure(columns, vdd18, start * 1e-6, end)
+    figures = measure(columns, vdd18, start * 1e-6, end, args.band_us)
     waveform.report(figures)
 
 

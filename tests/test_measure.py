@@ -478,3 +478,24 @@ def test_no_runt_in_clean_bursts():
     bursts = [(start, start + 1.6e-6) for start in np.arange(5e-6, 100e-6, 15e-6)]
     figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6)
     assert figures["osc_en_runts"] == 0
+
+
+def test_periods_outside_the_band_are_counted():
+    # One short cycle among the running ones, as a false reset gives
+    columns = converter(600e3, 0.3, span=60e-6)
+    time = columns["time"]
+    extra = (time > 30.5e-6) & (time < 30.56e-6)
+    columns["v(clk)"] = np.where(extra, VDD18, columns["v(clk)"])
+    figures = switching.measure(columns, VDD18, 1e-6, 59e-6, band=(1.45, 1.96))
+    assert figures["periods_outside"] == 2
+    clean = switching.measure(converter(600e3, 0.3, span=60e-6), VDD18, 1e-6, 59e-6, band=(1.45, 1.96))
+    assert clean["periods_outside"] == 0
+    assert clean["running_periods"] > 30
+
+
+def test_single_cycle_bursts_have_no_period_outside():
+    bursts = [(start, start + 1.6e-6) for start in np.arange(5e-6, 100e-6, 15e-6)]
+    figures = switching.measure(converter(600e3, 0.2, bursts, span=110e-6), VDD18, 0.0, 108e-6,
+                                band=(1.45, 1.96))
+    assert figures["periods_outside"] == 0
+    assert figures["running_periods"] == 0

@@ -16,7 +16,7 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 869628c, and the table was generated from its spec/values.csv files by scripts/corner_table.py. A second clean-clone run, of commit 0d1d765, gave the same spec/values.csv files. Rows from vref_pin_current down are the project's own, and the last five come from the drawn blocks' own configurations.
+The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 5151ef1, and the table was generated from its spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -25,8 +25,8 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | pwm_freq | 510 to 690 | kHz | 587 | 524.7 | 665.7 | transistors, core extracted |
 | pwm_freq_mismatch | 510 to 690 | kHz | 583.9 | 522.2 | 674.6 | transistors, core extracted |
 | vout_mismatch | 1.746 to 1.854 | V | 1.788 | 1.788 | 1.786 | transistors, core extracted |
-| pfm_ripple | at most 40 | mV | 3.057 | 4.64 | 9.544 | transistors, core extracted |
-| pfm_ripple_tt | at most 40 | mV | 3.057 |  |  | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.185 | 3.407 | 15.28 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.185 |  |  | transistors, core extracted |
 | step_undershoot | at most 150 | mV | 37.01 | 63.97 | 8.589 | transistors, core extracted |
 | step_recovery | at most 100 | us | 0 | 49.66 | 0 | transistors, core extracted |
 | idle_current | at most 30 | uA | 19.27 |  |  | transistors, core extracted |
@@ -53,12 +53,14 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | ce_start_vout_drop | at most 1 | % | 0.8073 | 0.5839 | 1.556 | transistors, core extracted |
 | forced_light_load | 1.746 to 1.854 | V | 1.813 | 1.807 | 1.819 | transistors, core extracted |
 | vref_pin_current | at most 0.4 | uA | 8.782e-05 | 0.0001594 | 3.828e-05 | transistors, core extracted |
-| steady_bursts | at least 3 |  | 12 | 9 | 5 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 9 | 3 | transistors, core extracted |
 | vc_kick | at most 20 | mV | 2.69 | 4.299 | 19.34 | transistors, core extracted |
 | period_shortest | 1.45 to 1.96 | us | 1.703 | 1.906 | 1.501 | transistors, core extracted |
 | period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
 | period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
 | period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| period_shortest_5ma | 1.45 to 1.96 | us |  | 1.887 |  | transistors, core extracted |
+| period_longest_5ma | 1.45 to 1.96 | us |  | 1.906 |  | transistors, core extracted |
 | steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
@@ -76,7 +78,7 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | mode_cmp_threshold | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
 | ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
-The model's ripple at 5 mA and tt is within 11 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Three project rows are missed and stand in signoff/pending with their figures: release_vout_max (1.863 V at ss), ce_start_max_on (0.56 us at ss) and ce_start_vout_drop (1.53 % at ff). The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.
+The model's ripple at 5 mA and tt is within 2.4 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Two project rows are missed and stand in signoff/pending with their figures: ce_start_max_on (0.76 us at ss) and ce_start_vout_drop (1.56 % at ff), which the soft-start of the power-up work takes up. The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.
 
 ## 3 Using the repository
 
@@ -101,7 +103,7 @@ make logic-bench
 make flow
 ```
 
-Run the model's long records: the block benches and the model at tt, ss and ff with VIN 2.7, 3.6 and 5.5 V, then efficiency from 0.5 to 150 mA, the loop's margin over load and the load steps. It takes about 5 minutes on 8 cores and rewrites doc/records and doc/plots/efficiency.png, failed points included:
+Run the model's long records: the block benches and the model at tt, ss and ff with VIN 2.7, 3.6 and 5.5 V, then efficiency from 0.5 to 150 mA, the loop's margin over load and the load steps. It took 2 min 38 s on 8 cores in this revision and rewrites doc/records and doc/plots/efficiency.png, failed points included:
 
 ```
 make records

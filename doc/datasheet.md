@@ -19,7 +19,7 @@ The IP has the following pins. Logic levels are those of VDD18.
 | SW | output | -0.5 V to PVIN + 0.7 V | switch node |
 | VOUT | input | 1.8 V | output sense, into the on-chip dividers (1.0 uA and 0.4 uA) |
 | VREF | input | 0.800 V | reference; no DC current is drawn |
-| IBIAS | input | 1.00 uA | bias current sunk by the IP, pin near 0.77 V |
+| IBIAS | input | 1.00 uA | bias current sunk by the IP, pin near 1.0 V (1.01 V at tt, bias_check) |
 | CE | input | logic | enable, active high |
 | MODE | input | logic | 1 forces PWM, 0 selects automatic mode |
 
@@ -27,7 +27,7 @@ The IP has the following pins. Logic levels are those of VDD18.
 
 ### 3.1 PWM
 
-A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and sets the PWM latch. The latch is cleared when RAMP rises above VC, and the gate is driven only while CLK is low, so the longest on-time is the period less the 60 to 75 ns clock pulse. The clear dominates, so a cycle whose VC lies below the ramp's valley is skipped. The loop is a type III voltage-mode loop with its crossover at 60 to 95 kHz at 2.7 V and 150 mA (section 7).
+A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and sets the PWM latch. The latch is cleared when RAMP rises above VC, and the gate is driven only while CLK is low, so the longest on-time is the period less the 55 to 64 ns clock pulse (osc_run and osc_start, tt, ss and ff). The clear dominates, so a cycle whose VC lies below the ramp's valley is skipped. The loop is a type III voltage-mode loop with its crossover at 60 to 95 kHz at 2.7 V and 150 mA (section 7).
 
 ### 3.2 Pseudo-PFM
 
@@ -49,7 +49,7 @@ CE low resets the logic, opens the switch and cuts the bias, and VC keeps most o
 
 ## 4 Electrical characteristics
 
-The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 869628c, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. A second clean-clone run, of commit 0d1d765, gave the same spec/values.csv files. Rows from vref_pin_current down to mode_threshold_falling_3sigma are the project's own, and the last five come from the drawn blocks' own configurations. The three-sigma rows list the worse of mean less and mean plus three sigma.
+The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 5151ef1, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations. The release rows from 100 to 5 mA are judged on the step bench, whose load falls back 100 us after the step. The three-sigma rows list the worse of mean less and mean plus three sigma.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ The table below gives each row's worst figure at each corner and its source. The
 | pwm_freq | 510 to 690 | kHz | 587 | 524.7 | 665.7 | transistors, core extracted |
 | pwm_freq_mismatch | 510 to 690 | kHz | 583.9 | 522.2 | 674.6 | transistors, core extracted |
 | vout_mismatch | 1.746 to 1.854 | V | 1.788 | 1.788 | 1.786 | transistors, core extracted |
-| pfm_ripple | at most 40 | mV | 3.057 | 4.64 | 9.544 | transistors, core extracted |
-| pfm_ripple_tt | at most 40 | mV | 3.057 |  |  | transistors, core extracted |
+| pfm_ripple | at most 40 | mV | 3.185 | 3.407 | 15.28 | transistors, core extracted |
+| pfm_ripple_tt | at most 40 | mV | 3.185 |  |  | transistors, core extracted |
 | step_undershoot | at most 150 | mV | 37.01 | 63.97 | 8.589 | transistors, core extracted |
 | step_recovery | at most 100 | us | 0 | 49.66 | 0 | transistors, core extracted |
 | idle_current | at most 30 | uA | 19.27 |  |  | transistors, core extracted |
@@ -86,12 +86,14 @@ The table below gives each row's worst figure at each corner and its source. The
 | ce_start_vout_drop | at most 1 | % | 0.8073 | 0.5839 | 1.556 | transistors, core extracted |
 | forced_light_load | 1.746 to 1.854 | V | 1.813 | 1.807 | 1.819 | transistors, core extracted |
 | vref_pin_current | at most 0.4 | uA | 8.782e-05 | 0.0001594 | 3.828e-05 | transistors, core extracted |
-| steady_bursts | at least 3 |  | 12 | 9 | 5 | transistors, core extracted |
+| steady_bursts | at least 3 |  | 12 | 9 | 3 | transistors, core extracted |
 | vc_kick | at most 20 | mV | 2.69 | 4.299 | 19.34 | transistors, core extracted |
 | period_shortest | 1.45 to 1.96 | us | 1.703 | 1.906 | 1.501 | transistors, core extracted |
 | period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
 | period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
 | period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
+| period_shortest_5ma | 1.45 to 1.96 | us |  | 1.887 |  | transistors, core extracted |
+| period_longest_5ma | 1.45 to 1.96 | us |  | 1.906 |  | transistors, core extracted |
 | steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
@@ -109,11 +111,11 @@ The table below gives each row's worst figure at each corner and its source. The
 | mode_cmp_threshold | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
 | ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
-The model's ripple at 5 mA and tt is 2.97 mV against the transistors' 3.33 mV, an error of 11 % (the specification allows 20 %). Three project rows are missed, and section 14 lists them.
+The model's ripple at 5 mA and tt is 2.98 mV against the transistors' 3.19 mV, an error of 6.3 % (the specification allows 20 %). Two project rows are missed, and section 14 lists them.
 
 ## 5 Efficiency
 
-The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `python3 -m model.records` wrote at commit 3d9d8be from the block parameters that `make records` had simulated at commit bf599ff with the same decks. The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current.
+The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `make records` wrote for commit 5151ef1 (the model bench's block decks at tt, ss and ff, then `python3 -m model.records`). The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current, but not ov_cmp's supply (section 14).
 
 ![efficiency](plots/efficiency.png)
 
@@ -121,13 +123,13 @@ The table gives the model's efficiency at the three supplies in automatic mode, 
 
 | Load (mA) | 2.7 V | 3.6 V | 5.5 V | 3.6 V, MODE high |
 |---|---|---|---|---|
-| 0.5 | 88.6 | 84.8 | 78.8 | 62.6 |
-| 1 | 90.9 | 87.6 | 82.6 | 78.1 |
-| 2 | 92.1 | 89.1 | 84.6 | 82.4 |
-| 5 | 92.8 | 90.0 | 85.9 | 88.3 |
+| 0.5 | 88.7 | 84.9 | 78.9 | 63.1 |
+| 1 | 91.0 | 87.7 | 82.7 | 78.4 |
+| 2 | 92.1 | 89.1 | 84.6 | 82.6 |
+| 5 | 92.8 | 90.0 | 85.9 | 88.4 |
 | 10 | 93.2 | 90.3 | 86.3 | 90.1 |
 | 20 | 93.4 | 90.5 | 86.5 | 90.7 |
-| 50 | 92.9 | 90.4 | 86.7 | 90.4 |
+| 50 | 92.9 | 90.4 | 86.6 | 90.4 |
 | 100 | 92.2 | 89.6 | 86.2 | 89.6 |
 | 150 | 91.4 | 89.0 | 85.7 | 89.0 |
 
@@ -138,31 +140,31 @@ The table below puts the model beside the transistors at each corner's own VIN. 
 | Figure | Corner | Transistors | Model | Error |
 |---|---|---|---|---|
 | VOUT at 5 mA (V) | tt | 1.7997 | 1.7997 | +0 % |
-| ripple at 5 mA (mV) | tt | 3.33 | 2.97 | -11 % |
-| burst spacing at 5 mA (us) | tt | 12.5 | 13.1 | +5 % |
-| VOUT at 50 mA (V) | tt | 1.8001 | 1.7997 | -0 % |
-| VOUT at 150 mA (V) | tt | 1.8019 | 1.7997 | -0 % |
-| switching frequency at 150 mA (kHz) | tt | 589.9 | 589.9 | -0 % |
-| undershoot, 5 to 100 mA (mV) | tt | 36.8 | 36.1 | -2 % |
+| ripple at 5 mA (mV) | tt | 3.19 | 2.98 | -6 % |
+| burst spacing at 5 mA (us) | tt | 12.6 | 13.2 | +4 % |
+| VOUT at 50 mA (V) | tt | 1.7996 | 1.7997 | +0 % |
+| VOUT at 150 mA (V) | tt | 1.7995 | 1.7997 | +0 % |
+| switching frequency at 150 mA (kHz) | tt | 587.0 | 587.0 | +0 % |
+| undershoot, 5 to 100 mA (mV) | tt | 37.0 | 35.6 | -4 % |
 | recovery, 5 to 100 mA (us) | tt | 0.0 | 0.0 |  |
-| VOUT at 5 mA (V) | ss | 1.8006 | 1.7999 | -0 % |
-| ripple at 5 mA (mV) | ss | 5.49 | 5.31 | -3 % |
-| burst spacing at 5 mA (us) | ss | 21.4 | 51.2 | +139 % |
-| VOUT at 50 mA (V) | ss | 1.7981 | 1.7998 | +0 % |
-| VOUT at 150 mA (V) | ss | 1.7992 | 1.7999 | +0 % |
-| switching frequency at 150 mA (kHz) | ss | 529.7 | 525.6 | -1 % |
-| undershoot, 5 to 100 mA (mV) | ss | 64.1 | 72.4 | +13 % |
-| recovery, 5 to 100 mA (us) | ss | 49.7 | 52.9 | +6 % |
-| VOUT at 5 mA (V) | ff | 1.7973 | 1.7971 | -0 % |
-| ripple at 5 mA (mV) | ff | 9.54 | 8.26 | -13 % |
-| burst spacing at 5 mA (us) | ff | 40.8 | 37.3 | -9 % |
-| VOUT at 50 mA (V) | ff | 1.7979 | 1.7973 | -0 % |
-| VOUT at 150 mA (V) | ff | 1.7972 | 1.7971 | -0 % |
-| switching frequency at 150 mA (kHz) | ff | 673.0 | 673.1 | +0 % |
-| undershoot, 5 to 100 mA (mV) | ff | 12.4 | 3.0 | -75 % |
+| VOUT at 5 mA (V) | ss | 1.8000 | 1.7999 | -0 % |
+| ripple at 5 mA (mV) | ss | 3.41 | 5.51 | +62 % |
+| burst spacing at 5 mA (us) | ss | 19.6 | 52.0 | +165 % |
+| VOUT at 50 mA (V) | ss | 1.7971 | 1.7998 | +0 % |
+| VOUT at 150 mA (V) | ss | 1.7989 | 1.7999 | +0 % |
+| switching frequency at 150 mA (kHz) | ss | 524.7 | 524.8 | +0 % |
+| undershoot, 5 to 100 mA (mV) | ss | 64.0 | 70.2 | +10 % |
+| recovery, 5 to 100 mA (us) | ss | 49.7 | 51.0 | +3 % |
+| VOUT at 5 mA (V) | ff | 1.7987 | 1.7971 | -0 % |
+| ripple at 5 mA (mV) | ff | 15.28 | 8.32 | -46 % |
+| burst spacing at 5 mA (us) | ff | 39.4 | 37.6 | -5 % |
+| VOUT at 50 mA (V) | ff | 1.7976 | 1.7971 | -0 % |
+| VOUT at 150 mA (V) | ff | 1.7971 | 1.7971 | +0 % |
+| switching frequency at 150 mA (kHz) | ff | 665.7 | 665.8 | +0 % |
+| undershoot, 5 to 100 mA (mV) | ff | 8.6 | 3.1 | -64 % |
 | recovery, 5 to 100 mA (us) | ff | 0.0 | 0.0 |  |
 
-Two figures disagree by far more than the others. At ss and 5 mA the transistors' bursts hold several cycles and their spacing had not settled inside the window (9.6 to 98 us apart in that run), while the model's bursts come every 51 us with about the same ripple. At ff the undershoot is small in both (12.4 and 3.0 mV), because at 5.5 V a load of 100 mA still sits close to the mode threshold, and the difference lies in how soon the first cycles come after the step.
+Four figures disagree by far more than the others. At ss and 5 mA the transistors' bursts hold four to six cycles 16 to 20 us apart, while the model's come every 52 us, with a ripple of 5.51 mV against 3.41 mV. At ff and 5 mA one of the transistors' three bursts in the window holds two cycles, and their ripple is 15.3 mV against the model's 8.3 mV. At ff the undershoot is small in both (8.6 and 3.1 mV), because at 5.5 V a load of 100 mA still sits close to the mode threshold, and the difference lies in how soon the first cycles come after the step.
 
 ## 7 Loop stability
 
@@ -208,12 +210,12 @@ The mode threshold was simulated on 16 fixed-seed mismatch samples at each corne
 
 | Corner | VC | Samples | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|---|
-| tt | rising | 16 | 20.08 | 1.26 | 18.09 | 22.39 |
-| tt | falling | 16 | 17.97 | 1.18 | 15.89 | 20.20 |
-| ss | rising | 16 | 18.68 | 1.42 | 16.52 | 21.54 |
-| ss | falling | 16 | 16.42 | 1.35 | 13.98 | 19.01 |
-| ff | rising | 16 | 22.36 | 1.28 | 20.36 | 24.69 |
-| ff | falling | 16 | 20.15 | 1.29 | 17.88 | 22.70 |
+| tt | rising | 16 | 19.80 | 1.00 | 18.56 | 21.69 |
+| tt | falling | 16 | 17.53 | 0.91 | 15.96 | 18.78 |
+| ss | rising | 16 | 18.30 | 1.09 | 16.98 | 20.45 |
+| ss | falling | 16 | 15.82 | 1.23 | 14.06 | 18.06 |
+| ff | rising | 16 | 21.94 | 0.98 | 20.59 | 23.62 |
+| ff | falling | 16 | 19.45 | 1.02 | 17.70 | 21.21 |
 
 ![mode threshold](plots/mode_threshold.png)
 
@@ -257,8 +259,8 @@ The logic is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow scr
 
 | Figure | Value |
 |---|---|
-| Worst setup or recovery slack, slow and fast (ns) | 19.251 |
-| Worst hold or removal slack, slow and fast (ns) | 0.131 |
+| Worst setup or recovery slack, slow and fast (ns) | 19.991 |
+| Worst hold or removal slack, slow and fast (ns) | 0.456 |
 | Routing DRC, antenna and design-rule violations | 0 |
 
 ## 13 Layout
@@ -275,17 +277,19 @@ The three drawn blocks are shown below, from their built GDS, and then the route
 
 ## 14 Open items
 
-Every locked row has a bench that runs at tt, ss and ff in the sign-off run, and all locked rows are met. The four planted faults (a dead oscillator, a mode_cmp finger wired to the wrong input, a C3 drawn a tenth of its size, and the burst gate sampling the falling CLK edge) are each caught. Three project rows are missed. Each stands in signoff/pending with its figure after three recorded attempts, and is listed below.
+Every locked row has a bench that runs at tt, ss and ff in the sign-off run, and all locked rows are met. The five planted faults (a dead oscillator, a mode_cmp finger wired to the wrong input, a C3 drawn a tenth of its size, the burst gate sampling the falling CLK edge, and a finger of ov_cmp's ratioed pair moved to the other side) are each caught. Two project rows are missed, both after CE rises again. Each stands in signoff/pending with its figure after three recorded attempts, and the soft-start of the power-up work takes them up.
 
 | Row | Limit | Worst figure | Attempts |
 |---|---|---|---|
-| release_vout_max | at most 1.854 V | 1.863 V at ss (model: 1.864 V) | C1 of 8.84, 6.6 and 5.3 pF gave 1.863, 1.857 and 1.851 V, and 5.3 pF left 43 deg of CCM margin at RC low, so C1 stays 8.84 pF |
-| ce_start_max_on | at most 0.5 us | 0.56 us at ss, 5 mA, MODE low | a floor at INN during HOLD, a 10 us BIAS_OK hold-off, VC held through CE low |
-| ce_start_vout_drop | at most 1 % | 1.53 % at ff, 5 mA, MODE high | the same three |
+| ce_start_max_on | at most 0.5 us | 0.76 us at ss, 5 mA, MODE low | a floor at INN during HOLD, a 10 us BIAS_OK hold-off, VC held through CE low |
+| ce_start_vout_drop | at most 1 % | 1.56 % at ff, 5 mA, MODE high | the same three |
 
 The following points are known and are not rows.
 
+- There is no power-on reset yet. BIAS_OK's hold-off starts empty at power-up, so the flip-flops can leave reset in their power-up state while the comparators are unbiased (finding D2 of the design review). Every bench starts from a settled output with the bias good.
+- vc_kick at ff and 50 mA, where 5.5 V puts 50 mA in pseudo-PFM, is 19.34 mV in the sign-off run (5 ns step) and 19.99 mV in a rerun with a 2 ns step, against 20 mV.
+- The light-load steady runs cap the step at 2 ns, because with 5 ns the oscillator's clock latch flipped in one step at ss and 5 mA (design notes, section 11.2). With 2 ns it still flipped once at ff and 5 mA, ending the first cycle of a two-cycle burst after 0.81 us, as HEAVY fell; no row times a burst's first cycle, and the cause is not settled. The step, release and ce_start benches keep 5 ns (ce_start 50 ns) and have no period rows, so a flip there would show only through their VOUT figures.
 - In DCM at 2.7 V the averaged loop's margin falls to 33 to 42 deg at 20 mA (section 7). In the model at ff and 2.7 V, steps to 20 and 40 mA dip by 12 to 14 mV and then overshoot by 4 to 7 mV before settling, as such a margin gives (a run outside the record, with the output averaged over a cycle). No transistor run covers these loads.
-- At ss and 5 mA the transistors' burst spacing had not settled in the steady window, so that corner's ripple (5.5 mV) includes a drift of the mean output. The last 50 us of the run give 2.5 mV.
-- The locked mode_cmp_threshold row names no corners, so it samples at tt only. The project row mode_cmp_threshold_corners holds the same limits at every corner.
-- The loop network, the error amplifier, the oscillator, the bias and the gate driver are simulated as schematics with estimated wire loads. Only pwm_cmp, mode_cmp and ramp are drawn.
+- The cycle-by-cycle model has no over-voltage skip, so its release figures (doc/records/steps.csv) are those of a converter without ov_cmp, and its controller deck leaves out ov_cmp's 2.26 uA, which would take about 0.6 points from the efficiency at 0.5 mA and 3.6 V (section 5).
+- The oscillator draws 0.95 uA while stopped (osc_run, tt), against 0.5 uA in the plan's budget; the idle current is 19.3 uA against 30 uA.
+- The loop network, the error amplifier, the oscillator, the bias, ov_cmp and the gate driver are simulated as schematics with estimated wire loads. Only pwm_cmp, mode_cmp and ramp are drawn.

@@ -374,7 +374,7 @@ ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (v
 
 ### 10.2 Implementation
 
-The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 869628c, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and reach the flip-flops only through their asynchronous sets and clears, so they are false paths. The hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay.
+The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 5151ef1, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and reach the flip-flops only through their asynchronous sets and clears, so they are false paths. The hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay.
 
 **Clock shape lost after global routing.** Symptom: every SDC from global routing on had the clock at 50 % duty, and the final setup slack read 1.31 ns (`make flow` on an earlier cut of the flow script). Cause: the flow's reference-SDC step re-creates the clock without its waveform. Fix: the SDC is read again after global routing.
 
@@ -418,7 +418,9 @@ Before, the mode bench's free-running samples gave 494 to 596 kHz at ss and 640 
 
 Steady at 150 mA and tt held one period of 0.944 us. A rerun that saved the oscillator and the logic showed the order of events. RAMP was about to cross VC, the PWM comparator's second stage was moving, and the solver took a 15 ns step in which the PWM latch's four storage nodes flipped and came back at the next time point. GATE_ON fell for that point, SW fell, and the switch edge tripped the oscillator's comparator at 0.44 V of its 0.8 V swing. With a 2 ns step limit the same run had no short period. The latch's nodes hold under 2 fC, below the default charge tolerance of 10 fC, so the truncation test could not reject the step. On that run, a 5 ns step limit, a charge tolerance of 1 fC with trtol 3, and one of 0.1 fC each removed the pulse. With trtol 7 and 1 fC the pulse came back at another time. A 5 ns limit costs 3 to 4 % more time points at 5 and 50 mA (steady, tt), against 12 to 45 % for a 1 fC tolerance, and a tolerance of 0.4 fC with trtol 7 left the light-load bursts split in two, so steady, step and release cap their step at 5 ns. The steady bench now prints its shortest and longest running period, with rows at 150 mA at every corner and at 50 mA at tt and ss. At ff and 5.5 V, 50 mA is pseudo-PFM with a duty of 11 %, in bursts of one pulse about 3.8 us apart, and an 80 us window held one running period (1.513 us; steady, ff, 50 mA, run of this work), too few for a row; the same load in forced PWM gave 1.5009 to 1.5029 us.
 
-**Clock latch flipped at light load.** Symptom: in the clean-clone run of 90ea3c5, steady at ss and 5 mA held three clock periods of 0.467, 0.553 and 0.660 us inside bursts of several cycles, and steady at ff and 5 mA held one OSC_EN high for 0.2 ns, 3 ns before a wake, which the burst count took as a burst of its own. No row judged either: the period rows sat at 50 and 150 mA, where these corners never showed it. Cause: at 157.067 us of the ss run, the oscillator's clock latch (hold and hold_b) flipped within one 5 ns step while SW rang up at about 0.2 V/ns after the diode stopped conducting. The timing node was at 0.22 V against 0.8 V, and neither main_trip, stop nor the pulse timer moved before the flip, so no circuit path set it (a rerun of that stretch that saved every node). Reruns of both cases with a 2 ns step cap had neither, which points at the solver, as in 11.2. Fix: steady caps the step at 2 ns for light loads in automatic mode, where those reruns gave periods of 1.887 to 1.906 us at ss and no runt at ff, at about 1.3 times the run time. The burst count now leaves out OSC_EN highs shorter than 20 ns and prints them as osc_en_runts, and rows hold the periods inside bursts at ss and 5 mA (period_shortest_5ma, period_longest_5ma). The step, release and ce_start benches keep 5 ns and have no period rows.
+**Clock latch flipped at light load.** Symptom: in the clean-clone run of 90ea3c5, steady at ss and 5 mA held three clock periods of 0.467, 0.553 and 0.660 us inside bursts of several cycles, and steady at ff and 5 mA held one OSC_EN high for 0.2 ns, 3 ns before a wake, which the burst count took as a burst of its own. No row judged either: the period rows sat at 50 and 150 mA, where these corners never showed it. Cause: at 157.067 us of the ss run, the oscillator's clock latch (hold and hold_b) flipped within one 5 ns step while SW rang up at about 0.2 V/ns after the diode stopped conducting. The timing node was at 0.22 V against 0.8 V, and neither main_trip, stop nor the pulse timer moved before the flip, so no circuit path set it (a rerun of that stretch that saved every node). Reruns of both cases with a 2 ns step cap had neither, which points at the solver, as in 11.2. Fix: steady caps the step at 2 ns for light loads in automatic mode, where those reruns gave periods of 1.887 to 1.906 us at ss and no runt at ff, at about 1.3 times the run time. The burst count now leaves out OSC_EN highs shorter than 20 ns and prints them as osc_en_runts, and steady counts the running periods outside 1.45 to 1.96 us, inside bursts as well, with a row of zero at 5, 50 and 150 mA at every corner (periods_outside_band). Rows of the shortest and longest period at 5 mA alone would have no value at tt and ff, where the bursts hold one cycle, and `make tt` judges every row at tt. The step, release and ce_start benches keep 5 ns and have no period rows.
+
+The 2 ns cap does not remove every flip. In the clean-clone run of 5151ef1, steady at ff and 5 mA held a two-cycle burst whose first cycle ended after 0.81 us, against about 1.37 us for a first cycle after a wake; a rerun that saved every node showed the same latch flipping within one 0.46 ns step at 220.163 us, with SW quiet and neither main_trip, stop nor the pulse timer moving. At that moment, as at the ss flip, HEAVY was falling through half VDD18. No row sees it, because a burst's first cycle starts at a falling CLK edge and the period rows time rising edges only, and it is listed in the datasheet's open items. Its cause is not settled: the flips follow HEAVY's fall at both corners, but no path from HEAVY to the latch was found in the saved nodes.
 
 **vc_kick at ff and 50 mA near its limit.** At ff and 5.5 V, 50 mA is pseudo-PFM, and the kick at a wake is 19.34 mV with a 5 ns step and 19.99 mV with 2 ns (steady, ff, 50 mA, reruns of this work), against 20 mV. The row passes in the sign-off run with the 5 ns step; the margin is too small to trust.
 
@@ -465,20 +467,25 @@ The regulation bench closes the loop at DC around the error amplifier, its netwo
 
 ## 12 Run times
 
-Each bench's run time in the clean-clone run of commit 869628c is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 18 min 43 s of wall time and 120 CPU-minutes, and the ruby_burst configuration's spec check 1008 s of it.
+Each bench's run time in the clean-clone run of commit 5151ef1 is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 23 min 59 s of wall time and 173.9 CPU-minutes (10362 s user and 69 s system, /usr/bin/time), with an empty HOME. The ruby_burst configuration's spec check took 1318 s of it and its four planted faults 67 s; the three drawn blocks' configurations took under a minute each, with their DRC, LVS and extraction.
 
 | Bench | Runs | Longest run | CPU in all |
 |---|---|---|---|
-| steady (light loads in automatic mode 250 us, others 130 us) | 12 | 347 s | 2342 s |
-| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 273 s | 2002 s |
-| mode (50 us) | 51 | 22 s | 839 s |
-| release (450 us) | 3 | 317 s | 773 s |
-| step (150 us) | 3 | 189 s | 517 s |
-| model (five block decks, then the model) | 6 | 32 s | 182 s |
-| floor (100 us) | 48 | 4 s | 150 s |
-| idle (400 us) | 1 | 87 s | 87 s |
-| flow (OpenROAD, two threads) | 1 | 54 s | 54 s |
-| osc_start | 3 | 10 s | 29 s |
-| ea_loop, gate_drv, logic | 5 | 1 s | 3 s |
+| steady (light loads in automatic mode 250 us at a 2 ns step cap, others 110 us at 5 ns) | 12 | 653 s | 3661 s |
+| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 360 s | 2254 s |
+| step (the step at 60 us and the release at 160 us, 460 us) | 3 | 569 s | 1567 s |
+| mode (50 us) | 51 | 25 s | 1069 s |
+| release (150 to 0.5 mA, 210 us) | 3 | 229 s | 651 s |
+| osc_run (12.5 us) | 48 | 6 s | 281 s |
+| model (five block decks, then the model) | 6 | 32 s | 189 s |
+| floor | 48 | 5 s | 161 s |
+| idle (400 us) | 1 | 109 s | 109 s |
+| ov_trip | 48 | 1 s | 58 s |
+| flow (OpenROAD, two threads) | 1 | 50 s | 50 s |
+| osc_start | 3 | 13 s | 37 s |
+| regulation | 48 | 1 s | 20 s |
+| ea_loop, gate_drv, logic | 17 | 2 s | 17 s |
 
-The three planted faults of ruby_burst took 69 s, and the three drawn blocks' configurations under a minute each, with their DRC, LVS and extraction. Runs with MODE high are the slowest per microsecond, because the oscillator never stops. `make records` takes about 3 minutes on 8 cores (nine model bench runs, then 288 points of the model).
+Runs with MODE high are the slowest per microsecond, because the oscillator never stops. `make records` took 2 min 38 s on 8 cores (nine model bench runs, then the model's points).
+
+**CI over its budget.** Symptom: .ci/run took 40 min (2410 s) on 8 cores at commit 527262e, and a spec check of the same tree alone took 177 CPU-minutes. Cause: the oscillator's separate units and strong-inversion mirrors (83 MOSFETs in osc now) and ov_cmp made the converter's netlist larger, and a time point costs mostly device evaluation (two thirds of a 20 us profile), while this work added the light-release runs, six ea_loop states and three benches of 48 mismatch runs. Fix: the release from 100 to 5 mA runs in the step bench after its step (one run where there were two, with no settled start of its own), the running loads' steady window is 60 us instead of 80 us, and the project rows are ordered so that the longest runs start first. Looser numerics were tried on 20 us profiles and dropped: trtol 7 ran 33 % faster but split the 5 mA bursts at tt (20 bursts in the window, 1.5 us apart at its ends, against 12 bursts about 12.6 us apart) and moved the frequency by 0.2 %; bypass=1 ran 12 % faster but lowered the frequency at 150 mA by 2.6 % and raised its ripple from 4.3 to 7.4 mV; KLU failed the operating point; a 20 or 50 ns step cap saved 7 to 10 % at 5 mA.
