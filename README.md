@@ -16,7 +16,7 @@ ruby-burst is the controller of a step-down regulator for the power-management c
 
 ## 2 Results
 
-The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 5151ef1, and the table was generated from its spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations.
+The table below gives each row's worst figure at each corner and its source. Transistor rows have every analog block as transistors, pwm_cmp, mode_cmp and ramp as their extracted layouts (capacitance only), the other blocks as schematics and the synthesised logic as the kit's cell netlists. Model rows come from the cycle-by-cycle model, whose parameters the model bench simulates at the same corner on the same netlists. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The figures come from the `signoff run` that .ci/run made on a clean clone of commit 1e8d923, and the table was generated from its spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -59,8 +59,7 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
 | period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
 | period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
-| period_shortest_5ma | 1.45 to 1.96 | us |  | 1.887 |  | transistors, core extracted |
-| period_longest_5ma | 1.45 to 1.96 | us |  | 1.906 |  | transistors, core extracted |
+| periods_outside_band | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |

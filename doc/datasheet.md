@@ -49,7 +49,7 @@ CE low resets the logic, opens the switch and cuts the bias, and VC keeps most o
 
 ## 4 Electrical characteristics
 
-The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 5151ef1, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations. The release rows from 100 to 5 mA are judged on the step bench, whose load falls back 100 us after the step. The three-sigma rows list the worse of mean less and mean plus three sigma.
+The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 1e8d923, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations. The release rows from 100 to 5 mA are judged on the step bench, whose load falls back 100 us after the step. The three-sigma rows list the worse of mean less and mean plus three sigma.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -92,8 +92,7 @@ The table below gives each row's worst figure at each corner and its source. The
 | period_longest | 1.45 to 1.96 | us | 1.704 | 1.906 | 1.503 | transistors, core extracted |
 | period_shortest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
 | period_longest_50ma | 1.45 to 1.96 | us | 1.704 | 1.906 |  | transistors, core extracted |
-| period_shortest_5ma | 1.45 to 1.96 | us |  | 1.887 |  | transistors, core extracted |
-| period_longest_5ma | 1.45 to 1.96 | us |  | 1.906 |  | transistors, core extracted |
+| periods_outside_band | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | steady_ov_trips | at most 0 |  | 0 | 0 | 0 | transistors, core extracted |
 | shifter_on_delay | at most 20 | ns |  | 4.278 |  | transistors, core extracted |
 | shifter_off_delay | at most 20 | ns |  | 2.654 |  | transistors, core extracted |
@@ -115,7 +114,7 @@ The model's ripple at 5 mA and tt is 2.98 mV against the transistors' 3.19 mV, a
 
 ## 5 Efficiency
 
-The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `make records` wrote for commit 5151ef1 (the model bench's block decks at tt, ss and ff, then `python3 -m model.records`). The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current, but not ov_cmp's supply (section 14).
+The efficiency below comes from the model at tt, from doc/records/efficiency.csv, which `make records` wrote for commit 5151ef1 (the model's decks are unchanged in 1e8d923) (the model bench's block decks at tt, ss and ff, then `python3 -m model.records`). The record also holds ss and ff. It counts the switch's conduction and gate charge, the diode, the inductor's 0.15 Ohm, the divider and the controller's own supply at its running or idle current, but not ov_cmp's supply (section 14).
 
 ![efficiency](plots/efficiency.png)
 

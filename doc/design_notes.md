@@ -374,7 +374,7 @@ ruby_ctrl is verified in Icarus by a self-checking testbench and a reset test (v
 
 ### 10.2 Implementation
 
-The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 5151ef1, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and reach the flip-flops only through their asynchronous sets and clears, so they are false paths. The hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay.
+The flow (flow/run.sh) takes ruby_ctrl through the stock OpenROAD flow scripts on sky130_fd_sc_hd, with a 40.0 by 40.8 um die and a 29.9 um square core. In the flow bench of the clean-clone run of 1e8d923, synthesis gives nine cells (two flip-flops, five gates and two tie cells, 98.8 um2), and the flow adds port, hold and clock buffers and taps. CLK is constrained at 690 kHz with a 60 ns high pulse, and timing is derated by 5 % at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V), each read alone against the final ODB. The setup figure is set by PWM_OFF, which must release the latch's clear before CLK falls, and holds while the comparator answers within 40 ns of the rising CLK edge. HEAVY, MODE, CE, BIAS_OK and OV have no phase relation to CLK and reach the flip-flops only through their asynchronous sets and clears, so they are false paths. The hold figure times GATE_ON falling through the clock buffers and its NOR gate after a rising CLK edge, against the outputs' zero minimum delay.
 
 **Clock shape lost after global routing.** Symptom: every SDC from global routing on had the clock at 50 % duty, and the final setup slack read 1.31 ns (`make flow` on an earlier cut of the flow script). Cause: the flow's reference-SDC step re-creates the clock without its waveform. Fix: the SDC is read again after global routing.
 
@@ -467,24 +467,24 @@ The regulation bench closes the loop at DC around the error amplifier, its netwo
 
 ## 12 Run times
 
-Each bench's run time in the clean-clone run of commit 5151ef1 is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 23 min 59 s of wall time and 173.9 CPU-minutes (10362 s user and 69 s system, /usr/bin/time), with an empty HOME. The ruby_burst configuration's spec check took 1318 s of it and its four planted faults 67 s; the three drawn blocks' configurations took under a minute each, with their DRC, LVS and extraction.
+Each bench's run time in the clean-clone run of commit 1e8d923 is listed below (one ngspice thread a run, eight runs at once on 8 cores, times from each run folder's files). The whole of .ci/run took 24 min 54 s of wall time and 180.0 CPU-minutes (10729 s user and 71 s system, /usr/bin/time), with an empty HOME; the run of 5151ef1, with the same runs, took 23 min 59 s and 173.9 CPU-minutes, so the CPU time sits at the 180 core-minute budget within the spread between runs. The ruby_burst configuration's spec check took 1373 s of it and its four planted faults 66 s; the three drawn blocks' configurations took under a minute each, with their DRC, LVS and extraction.
 
 | Bench | Runs | Longest run | CPU in all |
 |---|---|---|---|
-| steady (light loads in automatic mode 250 us at a 2 ns step cap, others 110 us at 5 ns) | 12 | 653 s | 3661 s |
-| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 360 s | 2254 s |
-| step (the step at 60 us and the release at 160 us, 460 us) | 3 | 569 s | 1567 s |
-| mode (50 us) | 51 | 25 s | 1069 s |
-| release (150 to 0.5 mA, 210 us) | 3 | 229 s | 651 s |
-| osc_run (12.5 us) | 48 | 6 s | 281 s |
-| model (five block decks, then the model) | 6 | 32 s | 189 s |
-| floor | 48 | 5 s | 161 s |
-| idle (400 us) | 1 | 109 s | 109 s |
-| ov_trip | 48 | 1 s | 58 s |
-| flow (OpenROAD, two threads) | 1 | 50 s | 50 s |
-| osc_start | 3 | 13 s | 37 s |
-| regulation | 48 | 1 s | 20 s |
-| ea_loop, gate_drv, logic | 17 | 2 s | 17 s |
+| steady (light loads in automatic mode 250 us at a 2 ns step cap, others 110 us at 5 ns) | 12 | 679 s | 3787 s |
+| ce_start (30 us, CE low, then 120 or 160 us) | 12 | 364 s | 2276 s |
+| step (the step at 60 us and the release at 160 us, 460 us) | 3 | 599 s | 1657 s |
+| mode (50 us) | 51 | 30 s | 1166 s |
+| release (150 to 0.5 mA, 210 us) | 3 | 231 s | 672 s |
+| osc_run (12.5 us) | 48 | 6 s | 283 s |
+| model (five block decks, then the model) | 6 | 33 s | 189 s |
+| floor | 48 | 4 s | 169 s |
+| idle (400 us) | 1 | 113 s | 113 s |
+| ov_trip | 48 | 1 s | 60 s |
+| flow (OpenROAD, two threads) | 1 | 52 s | 52 s |
+| osc_start | 3 | 14 s | 39 s |
+| regulation | 48 | 1 s | 21 s |
+| ea_loop, gate_drv, logic | 17 | 2 s | 18 s |
 
 Runs with MODE high are the slowest per microsecond, because the oscillator never stops. `make records` took 2 min 38 s on 8 cores (nine model bench runs, then the model's points).
 
