@@ -31,7 +31,7 @@ A cycle starts at the falling edge of CLK, which ends the sawtooth's reset and s
 
 ### 3.2 Pseudo-PFM
 
-In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. The ramp's current source is off while the oscillator is stopped. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within a few nanoseconds. At 5 mA and 3.6 V each burst is a single cycle of about 0.43 us on-time, repeated every 12 to 13 us (steady bench at tt, sign-off run of section 4). The mode threshold is 14 to 25 % of the sawtooth's swing over corners and mismatch (section 9).
+In automatic mode OSC_EN falls at the first rising CLK edge after HEAVY has fallen, which stops the oscillator with CLK high and the switch open. The ramp's current source is off while the oscillator is stopped. When the output sags, VC rises above the mode threshold, HEAVY rises and sets OSC_EN at once, and the first cycle starts within a few nanoseconds. At 5 mA and 3.6 V each burst is a single cycle of about 0.43 us on-time, repeated every 11 to 13 us (steady bench at tt, sign-off run of section 4). The mode threshold is 14 to 25 % of the sawtooth's swing over corners and mismatch (section 9).
 
 VC has a floor a little below the mode threshold (about 0.69 of it above VLO), so a falling load or a rising battery cannot wind it far down.
 
@@ -187,7 +187,7 @@ The error amplifier's own loop inside its network has a phase margin of 50.5 to 
 
 ## 8 Waveforms
 
-The plots below come from the transistor benches at tt in the sign-off run of section 4, drawn by scripts/plot_steady.py and scripts/plot_step.py. At 5 mA each burst is a single switching cycle, and the oscillator is stopped between bursts. SW rings for a few microseconds after each pulse. VC sits at the mode threshold and moves by about 10 mV at a burst.
+The plots below come from the transistor benches at tt, the last at ss, in the sign-off run of section 4, drawn by scripts/plot_steady.py and scripts/plot_step.py. At 5 mA each burst is a single switching cycle, and the oscillator is stopped between bursts. SW rings for a few microseconds after each pulse. VC sits at the mode threshold and moves by about 10 mV at a burst.
 
 ![steady at 5 mA](plots/steady_5ma_tt.png)
 
