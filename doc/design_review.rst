@@ -336,3 +336,11 @@ table names the run or project row that would catch it again.
        release_vout_min (step bench, 100 us after its step), ov_threshold
        and ov_delay (16 samples at every corner), steady_ov_trips; the
        finger-swap fault.
+   * - D7
+     - The documents gave no power-up order and no start from an empty
+       output, understated the ss undershoot and misquoted the ripple
+       agreement.
+     - minor
+     - Datasheet sections 2, 3.5, 4, 6 and 14 and README section 2 state
+       them.
+     - Not covered; documents only.

@@ -77,7 +77,7 @@ The table below gives each row's worst figure at each corner and its source. Tra
 | mode_cmp_threshold | 10 to 30 | % | 17.66 | 15.81 | 24.07 | block alone, extracted |
 | ramp_peak | 0.8 to 1.0 | V | 0.8902 | 0.8429 | 0.9544 | block alone, extracted |
 
-The model's ripple at 5 mA and tt is within 2.4 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Two project rows are missed and stand in signoff/pending with their figures: ce_start_max_on (0.76 us at ss) and ce_start_vout_drop (1.56 % at ff), which the soft-start of the power-up work takes up. The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.
+The model's ripple at 5 mA and tt is within 6.3 % of the transistors' (goal model_ripple_error_pct, at most 20 %). Two project rows are missed and stand in signoff/pending with their figures: ce_start_max_on (0.76 us at ss) and ce_start_vout_drop (1.56 % at ff), which the soft-start of the power-up work takes up. At ss the step's undershoot of 63.97 mV is taken against a pre-step mean (1.7945 V) still below the settled level, so it understates the undershoot from a settled output; the lowest output after the step is 1.7305 V (datasheet section 4). Every converter figure holds from a settled output. There is no soft-start yet: a start into an empty output, by CE or by the supplies, runs at full duty until ov_cmp trips and overshoots far above the 3 % band. VREF must be at 0.8 V before CE rises: with CE high while VREF rises the oscillator parks with its timing capacitor charged, and the converter does not start until CE is taken low and high again (datasheet section 3.5). The ce_start rows come from CE held low for 200 us at 0.5 mA or 20 us at 5 mA and raised again, with MODE at 0 and 1, and their VOUT figures are taken against the output's level just before CE rises. The datasheet (doc/datasheet.md) gives the efficiency, the model's agreement with the transistors and the loop's margin over load.
 
 ## 3 Using the repository
 

@@ -18,7 +18,7 @@ The IP has the following pins. Logic levels are those of VDD18.
 | GND, PGND | ground | | analog and power ground, joined on the board |
 | SW | output | -0.5 V to PVIN + 0.7 V | switch node |
 | VOUT | input | 1.8 V | output sense, into the on-chip dividers (1.0 uA and 0.4 uA) |
-| VREF | input | 0.800 V | reference; no DC current is drawn |
+| VREF | input | 0.800 V | reference; no DC current is drawn; must be at 0.800 V before CE rises (section 3.5) |
 | IBIAS | input | 1.00 uA | bias current sunk by the IP, pin near 1.0 V (1.01 V at tt, bias_check) |
 | CE | input | logic | enable, active high |
 | MODE | input | logic | 1 forces PWM, 0 selects automatic mode |
@@ -43,13 +43,17 @@ MODE high holds OSC_EN high, and the VC floor moves to about 47 mV below VLO. At
 
 ov_cmp compares VOUT, through its own 4.5 MOhm divider, with VREF, and trips near 1.828 V (1.817 to 1.837 V over corners and mismatch, section 4). While it is tripped the logic clears the PWM latch and OSC_EN at once, in either mode, so a load that falls from a running level to a light one cannot keep the converter switching while VC slews down to the mode threshold. The output then waits near the trip and bleeds into the load, and the converter resumes with the error amplifier still in regulation. ov_cmp reads VOUT and not FB, because the amplifier holds FB at VREF for as long as VC is inside its range.
 
-### 3.5 Enable
+### 3.5 Enable and start
 
 CE low resets the logic, opens the switch and cuts the bias, and VC keeps most of its value. After CE rises the logic stays in reset until BIAS_OK, about 10 us later, and HOLD parks VC near the automatic floor until then. The first on-time after CE and the output's excursion are project rows (ce_start), two of which are still missed (section 14).
 
+VREF must be at its value before CE rises. A start with CE high while VREF is still rising fails: the oscillator's main comparator and its pulse timer trip together, so the clock latch never sets, the timing capacitor charges to VIN and stays there when VREF arrives, and CLK stops. The converter then does not start, in either mode, until CE is taken low and high again.
+
+There is no soft-start yet. A start into an empty output, by CE or by the supplies, runs the switch at full duty until ov_cmp trips, and the output overshoots far above the 3 % band. Every converter figure of this datasheet holds from a settled output: the benches start from one, and the ce_start rows raise CE after a short time low, with the output still near 1.8 V.
+
 ## 4 Electrical characteristics
 
-The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 1e8d923, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations. The release rows from 100 to 5 mA are judged on the step bench, whose load falls back 100 us after the step. The three-sigma rows list the worse of mean less and mean plus three sigma.
+The table below gives each row's worst figure at each corner and its source. The corners are tt (3.6 V, 27 C, VDD18 1.8 V), ss (2.7 V, -20 C, resistors and capacitors high, VDD18 1.62 V) and ff (5.5 V, 85 C, resistors and capacitors low, VDD18 1.98 V). The model rows run at the VIN that they name (2.7 V for loop_phase_margin, 3.6 V for the others) with each corner's process, temperature and passives. The figures come from the `signoff run` of .ci/run on a clean clone of commit 1e8d923, and the table was generated from that run's spec/values.csv files by scripts/corner_table.py. Rows from release_vout_max down to ov_delay are the project's own, and the last four come from the drawn blocks' own configurations. The release rows from 100 to 5 mA are judged on the step bench, whose load falls back 100 us after the step. The step rows take the undershoot against the output's mean 30 to 60 us after the bench's preset start. At ss that mean, 1.7945 V, is still below the settled level at 5 mA (1.8000 V, section 6), so the ss figure of 63.97 mV understates the undershoot from a settled output; the lowest output after the step is 1.7305 V (step bench at ss, `signoff sim` on commit 8a15bcb, which repeats the sign-off run's 63.97 mV and 49.66 us). The three-sigma rows list the worse of mean less and mean plus three sigma.
 
 | Row | Limit | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -134,7 +138,7 @@ The table gives the model's efficiency at the three supplies in automatic mode, 
 
 ## 6 Model against transistors
 
-The table below puts the model beside the transistors at each corner's own VIN. The transistor figures come from the same sign-off run as section 4. The model figures come from the record of section 5 (steady state after 200 to 1000 us, the same windows as the model bench's, and the load step from 5 to 100 mA in 1 us), so they do not depend on the transistor benches' start. The burst spacing on transistors is the last spacing in the steady window.
+The table below puts the model beside the transistors at each corner's own VIN. The transistor figures come from the same sign-off run as section 4. The model figures come from the record of section 5 (steady state after 200 to 1000 us, the same windows as the model bench's, and the load step from 5 to 100 mA in 1 us), so they do not depend on the transistor benches' start. The burst spacing on transistors is the last spacing in the steady window. The transistors' undershoot at ss understates the one from a settled output (section 4).
 
 | Figure | Corner | Transistors | Model | Error |
 |---|---|---|---|---|
@@ -285,7 +289,8 @@ Every locked row has a bench that runs at tt, ss and ff in the sign-off run, and
 
 The following points are known and are not rows.
 
-- There is no power-on reset yet. BIAS_OK's hold-off starts empty at power-up, so the flip-flops can leave reset in their power-up state while the comparators are unbiased (finding D2 of the design review). Every bench starts from a settled output with the bias good.
+- There is no power-on reset yet. BIAS_OK's hold-off starts empty at power-up, so the flip-flops can leave reset in their power-up state while the comparators are unbiased (finding D2 of the design review).
+- There is no soft-start yet. A start into an empty output, by CE or by the supplies, runs at full duty until ov_cmp trips and overshoots far above the 3 % band (section 3.5). Every bench starts from a settled output with the bias good, so every converter figure of this datasheet holds from a settled output.
 - vc_kick at ff and 50 mA, where 5.5 V puts 50 mA in pseudo-PFM, is 19.34 mV in the sign-off run (5 ns step) and 19.99 mV in a rerun with a 2 ns step, against 20 mV.
 - The light-load steady runs cap the step at 2 ns, because with 5 ns the oscillator's clock latch flipped in one step at ss and 5 mA (design notes, section 11.2). With 2 ns it still flipped once at ff and 5 mA, ending the first cycle of a two-cycle burst after 0.81 us, as HEAVY fell; no row times a burst's first cycle, and the cause is not settled. The step, release and ce_start benches keep 5 ns (ce_start 50 ns) and have no period rows, so a flip there would show only through their VOUT figures.
 - In DCM at 2.7 V the averaged loop's margin falls to 33 to 42 deg at 20 mA (section 7). In the model at ff and 2.7 V, steps to 20 and 40 mA dip by 12 to 14 mV and then overshoot by 4 to 7 mV before settling, as such a margin gives (a run outside the record, with the output averaged over a cycle). No transistor run covers these loads.
